@@ -1,0 +1,225 @@
+#-------------------------------------------------------------------------------
+# measure.tcl   measurement procedures for the converter benches
+#-------------------------------------------------------------------------------
+
+namespace eval measure {
+    variable ranges {A 2.4 B 3.2}
+}
+
+#-------------------------------------------------------------------------------
+# Reading simulator output
+#-------------------------------------------------------------------------------
+
+# Rows of numbers from an ngspice wrdata file. Every row must hold exactly
+# columns numbers; a short, long or non-numeric row is an error, not a skip.
+proc measure::read_table {path columns} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[string trim $line] eq ""} continue
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != $columns} {
+            error "measure: $path line $lineNumber has [llength $row] columns, expected $columns"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "measure: $path line $lineNumber holds '$value', not a number"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "measure: $path holds no data"
+    }
+    return $rows
+}
+
+# Codes read at each rising crossing of the strobe column, delay seconds after
+# the crossing. bitColumns lists the data columns MSB first.
+proc measure::strobe_codes {rows timeColumn strobeColumn bitColumns threshold delay} {
+    set codes {}
+    set previous ""
+    set pending ""
+    foreach row $rows {
+        set time   [lindex $row $timeColumn]
+        set strobe [lindex $row $strobeColumn]
+        if {$pending ne "" && $time >= $pending} {
+            set code 0
+            foreach column $bitColumns {
+                set code [expr {2 * $code + ([lindex $row $column] > $threshold)}]
+            }
+            lappend codes $code
+            set pending ""
+        }
+        if {$previous ne "" && $previous <= $threshold && $strobe > $threshold} {
+            set pending [expr {$time + $delay}]
+        }
+        set previous $strobe
+    }
+    if {[llength $codes] == 0} {
+        error "measure: the strobe never rose, so no code was read"
+    }
+    return $codes
+}
+
+# Value of a column at the first row at or after the given time.
+proc measure::value_at {rows timeColumn column time} {
+    foreach row $rows {
+        if {[lindex $row $timeColumn] >= $time} {
+            return [lindex $row $column]
+        }
+    }
+    error "measure: time $time lies beyond the record"
+}
+
+#-------------------------------------------------------------------------------
+# Sine fit and SNDR
+#-------------------------------------------------------------------------------
+
+# Least-squares fit of offset + a cos + b sin at a known frequency, given in
+# cycles per sample. Returns a dict of amplitude, phase, offset and the rms of
+# the residue.
+proc measure::sine_fit {samples cyclesPerSample} {
+    set count [llength $samples]
+    if {$count < 4} {
+        error "measure: a sine fit needs at least 4 samples, got $count"
+    }
+    set omega [expr {2.0 * acos(-1) * $cyclesPerSample}]
+
+    # Normal equations
+    set basis {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend basis [list [expr {cos($omega * $n)}] [expr {sin($omega * $n)}] 1.0]
+    }
+    set matrix {{0 0 0} {0 0 0} {0 0 0}}
+    set vector {0 0 0}
+    foreach row $basis value $samples {
+        if {![string is double -strict $value]} {
+            error "measure: sample '$value' is not a number"
+        }
+        for {set i 0} {$i < 3} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $value}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    lassign [solve3 $matrix $vector] cosine sine offset
+
+    set sumSquares 0.0
+    foreach row $basis value $samples {
+        set fitted [expr {$cosine * [lindex $row 0] + $sine * [lindex $row 1] + $offset}]
+        set sumSquares [expr {$sumSquares + ($value - $fitted) ** 2}]
+    }
+    return [dict create \
+        amplitude [expr {hypot($cosine, $sine)}] \
+        phase     [expr {atan2(-$sine, $cosine)}] \
+        offset    $offset \
+        residue   [expr {sqrt($sumSquares / $count)}]]
+}
+
+proc measure::solve3 {matrix vector} {
+    lassign $matrix row0 row1 row2
+    set determinant [determinant3 $row0 $row1 $row2]
+    if {abs($determinant) < 1e-12} {
+        error "measure: the fit is singular (frequency at 0 or Nyquist?)"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set swapped {}
+        foreach row $matrix value $vector {
+            lappend swapped [lreplace $row $column $column $value]
+        }
+        lappend result [expr {[determinant3 {*}$swapped] / $determinant}]
+    }
+    return $result
+}
+
+proc measure::determinant3 {a b c} {
+    lassign $a a0 a1 a2
+    lassign $b b0 b1 b2
+    lassign $c c0 c1 c2
+    expr {$a0 * ($b1 * $c2 - $b2 * $c1) - $a1 * ($b0 * $c2 - $b2 * $c0) + $a2 * ($b0 * $c1 - $b1 * $c0)}
+}
+
+# SNDR in dB of a coherent record: the fitted sine against everything else.
+proc measure::sndr_db {samples cyclesPerSample} {
+    set fit [sine_fit $samples $cyclesPerSample]
+    set residue [dict get $fit residue]
+    if {$residue <= 1e-9 * [dict get $fit amplitude]} {
+        error "measure: the record fits the sine exactly, so its SNDR is unbounded"
+    }
+    expr {20.0 * log10([dict get $fit amplitude] / sqrt(2.0) / $residue)}
+}
+
+#-------------------------------------------------------------------------------
+# DC figures
+#-------------------------------------------------------------------------------
+
+proc measure::lsb {range} {
+    variable ranges
+    if {![dict exists $ranges $range]} {
+        error "measure: unknown range '$range'"
+    }
+    expr {[dict get $ranges $range] / 1024.0}
+}
+
+# Ideal continuous code of a differential input: input above the range bottom
+# over one LSB, less a half, so that the centre of code k reads exactly k.
+proc measure::ideal_code {input range} {
+    variable ranges
+    set lsb [lsb $range]
+    expr {($input + [dict get $ranges $range] / 2.0) / $lsb - 0.5}
+}
+
+proc measure::code_error {code input range} {
+    expr {$code - [ideal_code $input $range]}
+}
+
+# Differential input at the centre of a code.
+proc measure::code_centre {code range} {
+    variable ranges
+    set lsb [lsb $range]
+    expr {($code + 0.5) * $lsb - [dict get $ranges $range] / 2.0}
+}
+
+# The signed value of largest magnitude.
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to pick the worst of"
+    }
+    set chosen [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($chosen)} {
+            set chosen $value
+        }
+    }
+    return $chosen
+}
+
+# Code with the analog residue added. residue is top_n - top_p after the final
+# trial, which is positive when the input lies above the DAC, and step is the
+# top-plate difference that one LSB of DAC makes.
+proc measure::fractional_code {code residue step} {
+    if {$step <= 0} {
+        error "measure: the LSB step must be positive, got $step"
+    }
+    expr {$code + $residue / $step}
+}
+
+# Range B to range A gain from the same pair of inputs converted in both ranges.
+proc measure::gain_ratio {rangeAPlus rangeAMinus rangeBPlus rangeBMinus} {
+    set spanA [expr {$rangeAPlus - $rangeAMinus}]
+    if {$spanA == 0} {
+        error "measure: range A read the same at both inputs"
+    }
+    expr {($rangeBPlus - $rangeBMinus) / $spanA}
+}

@@ -1,0 +1,162 @@
+#-------------------------------------------------------------------------------
+# measure.test   known answers for the measurement procedures
+#-------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+
+proc record {amplitude cyclesPerSample offset phase count {noise {}}} {
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value [expr {$offset + $amplitude * cos(2 * acos(-1) * $cyclesPerSample * $n + $phase)}]
+        if {[llength $noise]} {
+            set value [expr {$value + [lindex $noise [expr {$n % [llength $noise]}]]}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+#-------------------------------------------------------------------------------
+# Sine fit
+#-------------------------------------------------------------------------------
+
+test fit-amplitude {a clean sine gives its amplitude, offset and phase} -body {
+    set fit [measure::sine_fit [record 480.0 [expr {7.0 / 16}] 511.5 0.3 16] [expr {7.0 / 16}]]
+    format "%.6f %.6f %.6f" [dict get $fit amplitude] [dict get $fit offset] [dict get $fit phase]
+} -result {480.000000 511.500000 0.300000}
+
+test fit-sign {a negative phase keeps its sign} -body {
+    set fit [measure::sine_fit [record 100.0 0.25 0.0 -0.7 16] 0.25]
+    format %.4f [dict get $fit phase]
+} -result {-0.7000}
+
+test sndr-known {alternating noise of known rms sets the SNDR} -body {
+    # 1 LSB rms of alternating noise at 7/16 is nearly orthogonal to the sine,
+    # so the SNDR is close to 20 log10(480 / sqrt 2) = 50.61 dB.
+    set samples [record 480.0 [expr {7.0 / 16}] 512.0 0.0 16 {1.0 -1.0}]
+    set sndr [measure::sndr_db $samples [expr {7.0 / 16}]]
+    expr {abs($sndr - 50.61) < 0.3}
+} -result 1
+
+test sndr-half-amplitude {halving the signal costs 6 dB} -body {
+    set noise {0.3 -0.1 0.4 -0.5 0.2 -0.3 0.1 -0.2}
+    set full [measure::sndr_db [record 400.0 0.4375 512 0 16 $noise] 0.4375]
+    set half [measure::sndr_db [record 200.0 0.4375 512 0 16 $noise] 0.4375]
+    format %.1f [expr {$full - $half}]
+} -result 6.0
+
+test sndr-exact {an exact sine has no residue and is refused} -body {
+    measure::sndr_db [record 100.0 0.4375 0 0 16] 0.4375
+} -returnCodes error -match glob -result {*unbounded*}
+
+test fit-garbled {a non-numeric sample fails} -body {
+    measure::sine_fit {1 2 x 4 5 6} 0.25
+} -returnCodes error -match glob -result {*not a number*}
+
+test fit-short {too few samples fail} -body {
+    measure::sine_fit {1 2} 0.25
+} -returnCodes error -match glob -result {*at least 4*}
+
+#-------------------------------------------------------------------------------
+# DC figures
+#-------------------------------------------------------------------------------
+
+test ideal-centres {code centres read as whole codes in both ranges} -body {
+    set out {}
+    foreach range {A B} {
+        foreach code {0 256 512 768 1023} {
+            lappend out [format %.6f [expr {round(1e6 * [measure::ideal_code [measure::code_centre $code $range] $range]) / 1e6}]]
+        }
+    }
+    return $out
+} -result {0.000000 256.000000 512.000000 768.000000 1023.000000 0.000000 256.000000 512.000000 768.000000 1023.000000}
+
+test ideal-range-a {range A: -1.2 V reads -0.5 and +1.2 V reads 1023.5} -body {
+    list [measure::ideal_code -1.2 A] [measure::ideal_code 1.2 A]
+} -result {-0.5 1023.5}
+
+test ideal-range-b {range B: 0 V reads 511.5, 1 LSB is 3.125 mV} -body {
+    list [measure::ideal_code 0.0 B] [format %.4f [expr {[measure::ideal_code 0.003125 B] - 511.5}]]
+} -result {511.5 1.0000}
+
+test error-sign {a code above the ideal is a positive error} -body {
+    set input [measure::code_centre 300 A]
+    list [format %.3f [measure::code_error 302 $input A]] [format %.3f [measure::code_error 299 $input A]]
+} -result {2.000 -1.000}
+
+test error-range {an unknown range fails} -body {
+    measure::ideal_code 0.1 C
+} -returnCodes error -match glob -result {*unknown range*}
+
+test worst-both-orders {the largest magnitude wins in either order, sign kept} -body {
+    list [measure::worst {0.5 -1.5 1.0}] [measure::worst {1.0 -1.5 0.5}] [measure::worst {-0.2 0.7}] [measure::worst {0.7 -0.2}]
+} -result {-1.5 -1.5 0.7 0.7}
+
+test worst-empty {no values fail} -body {
+    measure::worst {}
+} -returnCodes error -match glob -result {*no values*}
+
+test gain-known {three quarters of the span reads 0.75} -body {
+    measure::gain_ratio 900.0 124.0 803.5 221.5
+} -result 0.75
+
+test gain-order {swapping the ranges gives the inverse, not the same} -body {
+    format %.4f [measure::gain_ratio 803.5 221.5 900.0 124.0]
+} -result 1.3333
+
+test gain-flat {a range A that reads the same at both inputs fails} -body {
+    measure::gain_ratio 500 500 400 300
+} -returnCodes error -match glob -result {*same*}
+
+test fractional {the residue adds a signed fraction of a code} -body {
+    list [measure::fractional_code 512 0.001 0.002] [measure::fractional_code 512 -0.001 0.002]
+} -result {512.5 511.5}
+
+test fractional-step {a step that is not positive fails} -body {
+    measure::fractional_code 512 0.001 -0.002
+} -returnCodes error -match glob -result {*positive*}
+
+#-------------------------------------------------------------------------------
+# Code read-back
+#-------------------------------------------------------------------------------
+
+test strobe-codes {codes are read MSB first after each strobe edge} -body {
+    set rows [measure::read_table [file join $cases strobe_two_codes.txt] 6]
+    measure::strobe_codes $rows 0 1 {3 5} 0.6 0.5e-9
+} -result {1 3}
+
+test strobe-order {the bit order given is the order used} -body {
+    set rows [measure::read_table [file join $cases strobe_two_codes.txt] 6]
+    measure::strobe_codes $rows 0 1 {5 3} 0.6 0.5e-9
+} -result {2 3}
+
+test strobe-none {a strobe that never rises fails} -body {
+    measure::strobe_codes {{0 0 0} {1 0 1}} 0 1 {2} 0.6 0
+} -returnCodes error -match glob -result {*never rose*}
+
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_file.txt] 4
+} -returnCodes error -match glob -result {*cannot read*}
+
+test table-garbled {a non-numeric value fails} -body {
+    measure::read_table [file join $cases garbled_value.txt] 4
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-short {a short row fails} -body {
+    measure::read_table [file join $cases short_row.txt] 4
+} -returnCodes error -match glob -result {*columns*}
+
+test value-at {the first row at or after the time is taken} -body {
+    measure::value_at {{0 1} {1e-9 2} {2e-9 3}} 0 1 0.5e-9
+} -result 2
+
+test value-beyond {a time past the record fails} -body {
+    measure::value_at {{0 1} {1e-9 2}} 0 1 5e-9
+} -returnCodes error -match glob -result {*beyond*}
+
+cleanupTests
