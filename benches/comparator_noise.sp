@@ -21,6 +21,7 @@ xctopn inn  0  cap_cmim w=49.7u l=49.7u
 xcmp   inp inn clk outp outn vdda 0  comparator
 xloadp bufp outp vddd 0  sg13g2_buf_1
 xloadn bufn outn vddd 0  sg13g2_buf_1
+.nodeset v(outp)=0 v(outn)=1
 
 *-------------------------------------------------------------------------------
 * input pair with the latch cut
@@ -29,7 +30,7 @@ xloadn bufn outn vddd 0  sg13g2_buf_1
 * the mid-integration voltage through zero-volt senses, and two noiseless CCVS
 * turn the pair's differential drain current into v(sense) at 1 V/A.
 .subckt comparator_cut inp inn xp xn vdda vss
-xtail  tail vdda vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  ad=1.36p  as=1.36p  pd=4.68u  ps=4.68u
+xtail  tail vdda vss  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xinp   xp   inp  tail vss  sg13_lv_nmos w=16u   l=0.5u  ng=8  ad=5.44p  as=5.44p  pd=18.72u ps=18.72u
 xinn   xn   inn  tail vss  sg13_lv_nmos w=16u   l=0.5u  ng=8  ad=5.44p  as=5.44p  pd=18.72u ps=18.72u
 .ends comparator_cut

@@ -5,6 +5,8 @@
 // E1..E6 take one rising edge each, so drv_en falls after the 8th rising edge
 // of CLK that follows PD rising. CLK may stop after that edge.
 
+`timescale 1ns/1ps
+
 module sar_ctrl #(parameter int WAKE = 8) (
   input  logic       clk, rst_n, pd, range_sel, cmp,
   output logic       sample,
@@ -145,8 +147,6 @@ module sar_ctrl #(parameter int WAKE = 8) (
           drv_en  <= 1'b1;
           cmp_en  <= 1'b0;
           range_q <= range_sel;
-          dac_p   <= TRIAL1;
-          dac_n   <= ~TRIAL1;
         end
         default: begin
           boost <= 1'b0;

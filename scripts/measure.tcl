@@ -223,3 +223,45 @@ proc measure::gain_ratio {rangeAPlus rangeAMinus rangeBPlus rangeBMinus} {
     }
     expr {($rangeBPlus - $rangeBMinus) / $spanA}
 }
+
+#-------------------------------------------------------------------------------
+# Conversion records
+#-------------------------------------------------------------------------------
+
+# Times of the rising crossings of a column.
+proc measure::rising_edges {rows timeColumn column threshold} {
+    set edges {}
+    set previous ""
+    foreach row $rows {
+        set value [lindex $row $column]
+        if {$previous ne "" && $previous <= $threshold && $value > $threshold} {
+            lappend edges [lindex $row $timeColumn]
+        }
+        set previous $value
+    }
+    return $edges
+}
+
+# Offset of a zero input in LSB, from the code and the residue that the final
+# DAC code leaves on the top plates. A residue of zero lies on the threshold
+# below the code, which for a zero input is code 512.
+proc measure::zero_offset {code residue step} {
+    expr {[fractional_code $code $residue $step] - 512.0}
+}
+
+# Time from release to the end of the first conversion that is within
+# tolerance codes of the last one. times are the DRDY edges of the codes.
+proc measure::settled_after {codes times release tolerance} {
+    if {[llength $codes] < 2 || [llength $codes] != [llength $times]} {
+        error "measure: need at least two codes, each with its time"
+    }
+    set final [lindex $codes end]
+    foreach code $codes time $times {
+        if {$time < $release} {
+            error "measure: a conversion ended before the release at $release"
+        }
+        if {abs($code - $final) <= $tolerance} {
+            return [expr {$time - $release}]
+        }
+    }
+}

@@ -7,7 +7,7 @@
 .subckt comparator inp inn clk outp outn vdda vss
 
 * clocked tail
-xtail  tail clk  vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  ad=1.36p  as=1.36p  pd=4.68u  ps=4.68u   ; sets integration current, about 0.3 mA peak
+xtail  tail clk  vss  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; long and narrow to stretch integration, for noise
 
 * input pair
 xinp   xp   inp  tail vss  sg13_lv_nmos w=16u   l=0.5u  ng=8  ad=5.44p  as=5.44p  pd=18.72u ps=18.72u  ; WL = 8 um2 for about 2 mV offset sigma, wide for gm/id

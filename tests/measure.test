@@ -159,4 +159,41 @@ test value-beyond {a time past the record fails} -body {
     measure::value_at {{0 1} {1e-9 2}} 0 1 5e-9
 } -returnCodes error -match glob -result {*beyond*}
 
+
+#-------------------------------------------------------------------------------
+# Conversion records
+#-------------------------------------------------------------------------------
+
+test edges-rising {only rising crossings are listed} -body {
+    measure::rising_edges {{0 0} {1 1} {2 1} {3 0} {4 0.2} {5 0.9}} 0 1 0.5
+} -result {1 5}
+
+test edges-none {a column that never rises lists nothing} -body {
+    measure::rising_edges {{0 1} {1 0} {2 0}} 0 1 0.5
+} -result {}
+
+test offset-known {half a step of residue above code 513 is 1.5 LSB} -body {
+    format %.3f [measure::zero_offset 513 0.001 0.002]
+} -result 1.500
+
+test offset-sign {a negative residue below code 512 reads below zero} -body {
+    format %.3f [measure::zero_offset 511 -0.0005 0.002]
+} -result -1.250
+
+test settled-first {the first code within tolerance of the last sets the time} -body {
+    format %.3g [measure::settled_after {700 690 689 689} {2e-6 3e-6 4e-6 5e-6} 0.5e-6 1]
+} -result 2.5e-06
+
+test settled-order {an early settled code that later strays still counts at its edge} -body {
+    format %.3g [measure::settled_after {689 700 689} {2e-6 3e-6 4e-6} 0.5e-6 1]
+} -result 1.5e-06
+
+test settled-short {one code is not a record} -body {
+    measure::settled_after {689} {2e-6} 0 1
+} -returnCodes error -match glob -result {*at least two*}
+
+test settled-early {a conversion before the release fails} -body {
+    measure::settled_after {689 689} {1e-6 2e-6} 1.5e-6 1
+} -returnCodes error -match glob -result {*before the release*}
+
 cleanupTests

@@ -61,7 +61,8 @@ module reset_tb;
   //----------------------------------------------------------------------------
   // Sequence
   //----------------------------------------------------------------------------
-  int edges;
+  int edges, pulses;
+  int codes[8] = '{0, 1, 341, 511, 512, 682, 1022, 1023};
   int step_codes, step_sample, step_bias, step_drv;
 
   initial begin
@@ -82,17 +83,14 @@ module reset_tb;
     count_unknown("first drdy");
     check(edges == 2 + WAKE + 16, $sformatf("first drdy after reset %0d edges", edges));
     check(data == 10'(input_code), $sformatf("code %0d for input %0d", data, input_code));
-    foreach (int'(3)[i]) ;
     repeat (3) begin
       @(posedge clk) #1;
       count_unknown("after first drdy");
     end
 
     // codes across the range, both ranges
-    foreach ({0, 1, 341, 512, 682, 1022, 1023}[i]) ;
-    for (int k = 0; k < 8; k++) begin
-      input_code = (k == 0) ? 0 : (k == 1) ? 1 : (k == 2) ? 341 : (k == 3) ? 511 :
-                   (k == 4) ? 512 : (k == 5) ? 682 : (k == 6) ? 1022 : 1023;
+    foreach (codes[k]) begin
+      input_code = codes[k];
       range_sel  = k % 2;
       edges_to_drdy(edges);
       edges_to_drdy(edges);
@@ -111,7 +109,7 @@ module reset_tb;
     repeat (3) @(posedge clk);
     #40 check(sample && trk_hi && !cm_lo && trk_lo, "range A tracking");
     begin
-      int pulses = 0;
+      pulses = 0;
       fork
         edges_to_drdy(edges);
         forever @(posedge cmp_clk) pulses++;
