@@ -3,10 +3,14 @@
 #-------------------------------------------------------------------------------
 
 SIGNOFF_CONFIG := signoff/sar_adc.toml
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LONG_CONFIG    := sweeps/sar_adc_long.toml
+CORNERS        := typical slow_cold fast_hot
 CORNER         ?= typical
+JOBS           ?= 8
 export TMPDIR  ?= /tmp
 
-.PHONY: all logic conversion check test signoff netlists ron clean
+.PHONY: all logic conversion check test signoff pending netlists ron long clean
 
 all: conversion
 
@@ -35,15 +39,27 @@ test:
 	tclsh tests/all.tcl
 
 signoff: logic
-	signoff run $(SIGNOFF_CONFIG)
+	@for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
 
-check: test signoff
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff pending
 
 # Runs kept outside CI
 ron:
-	for corner in typical slow_cold fast_hot; do \
+	for corner in $(CORNERS); do \
 	  signoff sim $(SIGNOFF_CONFIG) sw_in_ron --corner $$corner || exit 1; \
 	done
+
+# Converter benches too long for CI, every corner and the 20 offset samples
+long: logic
+	mkdir -p build/long
+	signoff sim $(LONG_CONFIG) gain wakeup powerdown offset -j $(JOBS) --out build/long/runs \
+	  > build/long/long.log 2>&1; status=$$?; cat build/long/long.log; exit $$status
 
 clean:
 	rm -rf build

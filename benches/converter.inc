@@ -35,8 +35,10 @@ xin_range  range_b range_s vddd 0 sg13g2_buf_1
 xin_cmp    cmp_b cmp vddd 0 sg13g2_buf_1
 
 * sar_ctrl RTL in Icarus
+* One threshold, so that the bridge never hands Icarus an x: a 0 -> x -> 1
+* edge is two posedges there and would clock sar_ctrl twice a cycle.
 ain       [clk_b rst_b pd_b range_b cmp_b] [clk_d rst_d pd_d range_d cmp_d] to_logic
-.model to_logic adc_bridge(in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p)
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 actrl     [clk_d rst_d pd_d range_d cmp_d]
 +         [sample_d trk_hi_d trk_lo_d cm_lo_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dum_n_d cmp_clk_d drv_en_d bias_en_d boost_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d drdy_d] sar_ctrl_rtl
 .model sar_ctrl_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/sar_cosim.vvp"] delay=100p)

@@ -1,9 +1,10 @@
 //------------------------------------------------------------------------------
 // sar_ctrl.sv   SAR sequencer, power-down entry and wake
 //------------------------------------------------------------------------------
-// PD to parked: the synchroniser takes two rising edges, then the entry steps
-// E1..E6 take one rising edge each, so drv_en falls after the 8th rising edge
-// of CLK that follows PD rising. CLK may stop after that edge.
+// Clock after PD: drv_en falls on the 8th rising edge of CLK after PD rises
+// (two synchroniser edges, then E1..E6), and CLK may stop after that edge.
+// PD rising inside the setup window of the first edge can cost one more, so
+// a host that does not time PD to CLK keeps CLK running for 9 rising edges.
 
 `timescale 1ns/1ps
 

@@ -53,6 +53,15 @@ line "xsample_ls sample_d sample_b top_on top_off guard vddh vss ls_hv"
 line "xtop top_p top_n vcmb top_on vss sw_top"
 
 line ""
+line "* tracking and range-select fan-out on the driver supply"
+line "* trk_lo and cm_lo reach ten decoders and trk_hi two. Drive strengths in"
+line "* that ratio make the upper and lower groups leave tracking together, because"
+line "* a lag of the lower groups lets the MSB pull a top plate below ground."
+line "xtrk_hi_buf trk_hi_d trk_hi vdrv vss sg13g2_buf_2"
+line "xtrk_lo_buf trk_lo_d trk_lo vdrv vss sg13g2_buf_8"
+line "xcm_lo_buf  cm_lo_d  cm_lo  vdrv vss sg13g2_buf_8"
+
+line ""
 line "* wire load estimates on the shared nets, removed when drawn"
 line "xcw_vcmb vcmb vss cparasitic c=100f"
 line "xcw_vrefp vrefp vss cparasitic c=150f"
@@ -72,8 +81,8 @@ line "xdac_n top_n [join [lmap bit $dacBits {string cat bn $bit}]] bnd vss cdac"
 # trials, each from its own decoder.
 foreach {group sizes} $groups {
     set upper [expr {$group in $upperGroups}]
-    set tracking [expr {$upper ? "trk_hi" : "trk_lo"}]
-    set common [expr {$upper ? "vss" : "cm_lo"}]
+    set tracking [expr {$upper ? "trk_hi_d" : "trk_lo_d"}]
+    set common [expr {$upper ? "vss" : "cm_lo_d"}]
     if {$group eq "d"} {
         set drivers {pd vss {p} nd dum_n {n}}
     } else {

@@ -1,0 +1,176 @@
+=====================================
+sar_adc design review: findings table
+=====================================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. Each finding below was worked as a concrete case, and the architecture
+carries its fix. The following table gives, for each finding, the failing
+case, its severity, the fix and the test or run that covers it. Where the
+covering part is not built yet, the table says so and names the part of the
+work that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - sar_ctrl runs as RTL in the converter decks, so the power row sees no
+       logic supply and reads about 40 uW low.
+     - serious
+     - The ``sine`` bench adds the VDDD power of a three-conversion run of the
+       synthesised sar_ctrl on kit transistor cells.
+     - ``sine`` bench, ``vddd_uw`` printed beside ``power_uw`` (CI, typical).
+   * - DR-2
+     - .noise of the comparator at a latched or metastable operating point
+       gives a meaningless input noise.
+     - serious
+     - .noise on a copy with the latch cut and the input pair at its
+       mid-integration drain voltage, sigma from S_id, gm and the integration
+       time.
+     - Not built yet: the ``model`` bench's comparator-noise step comes with
+       the real-number model.
+   * - DR-3
+     - Power-down after a full-scale code moves every bottom plate to VREFN
+       with sw_top open, and a top plate falls to about -0.5 V.
+     - serious
+     - sar_ctrl closes sw_top and the short while VCMB is driven, moves the
+       bottom plates, then opens sw_top and cuts the bias.
+     - ``powerdown`` bench, ``top_min_v`` at every corner (``make long``);
+       the logic-bench check of the entry order is not built yet (comes
+       with the model's self-checking bench).
+   * - DR-4
+     - With both dummies on VREFN, the centres of codes 256, 512, 768 and 1023
+       fall exactly on decision thresholds.
+     - moderate
+     - P dummy to VREFN and N dummy to VREFP during the trials, and the DC set
+       uses code centres.
+     - ``dc_set`` bench (CI, every corner).
+   * - DR-5
+     - An input far beyond full scale drives a top plate into the sw_top
+       junction and returns an in-range code.
+     - serious
+     - The port table separates conversion range and safe range, and the
+       datasheet states the folding. An overrange detector follows later.
+     - Not built yet: the ``overrange`` run outside CI comes with the
+       datasheet work.
+   * - DR-6
+     - With VDDH off and VDDA on, the VREFN switches and the sw_in pmos
+       connect an input to VREFN.
+     - serious
+     - Every switch gate is driven from VDDH through ls_hv, and supply_guard
+       holds every ls_hv off while VDDA is absent.
+     - ``supply_guard`` bench (CI, every corner). The ``supply_order`` run
+       with inputs at 1.6 V is not built yet.
+   * - DR-7
+     - VDDD at 1.08 V against VDDA at 1.32 V leaves VDDA gates half on in
+       power-down.
+     - serious
+     - VDDA and VDDD are one rail on two pins, and the driver supply is
+       switched off in power-down.
+     - Not built yet: the ``powerdown`` crossing run comes with the
+       crossings of the corner closure.
+   * - DR-8
+     - Range A inputs at 0 V and 1.6 V put the top plates at -0.2 V and 1.4 V.
+     - moderate
+     - Range A converts 0.2 V to 1.4 V per side, and the comparator and
+       sw_top tolerate -0.2 V to 1.4 V on the top plates.
+     - ``dc_set`` prints the lowest top plate (own row ``dc_set_top_plate``).
+       The ``overrange`` run at the pin limits is not built yet.
+   * - DR-9
+     - At slow_cold the sw_in Ron spread triples, and tracking distortion
+       breaks the noise budget.
+     - serious
+     - sw_in is sized for flat Ron over 0 V to 1.6 V at slow_cold with VDDH
+       at 3.0 V.
+     - ``sw_in_ron`` bench at the three corners (CI) and the table of
+       section 2 in the sw_in Ron note. The model bench at slow_cold is not
+       built yet.
+   * - DR-10
+     - The whole-converter decks are too slow for CI at the planned device
+       count.
+     - serious
+     - Three switch sizes, a 16-sample transistor sine and a measured CPU
+       rate that sets record lengths.
+     - Recorded CPU per simulated microsecond in section 2 below and in the
+       design notes. The rate is about four times the 40 s target, so gain,
+       offset, wakeup and powerdown run outside CI (``make long``).
+   * - DR-11
+     - Settling, drivers and non-overlap do not fit the 28 ns CLK-high phase.
+     - moderate
+     - 1 ns logic, 6 ns drivers with non-overlap, 12 ns settling and 9 ns
+       margin.
+     - ``switch_drive`` bench (own rows ``switch_delay`` and
+       ``switch_nonoverlap``, every corner) and ``dc_set`` at slow_cold (CI).
+   * - DR-12
+     - VDDA leakage of the drivers alone can reach the 1 uA limit in
+       power-down.
+     - serious
+     - The driver supply of bbm and of the ls_hv inputs is switched off, and
+       the ls_hv latches hold from VDDH.
+     - ``powerdown`` bench at every corner, each rail beside the total
+       (``make long``), and ``supply_guard`` hold check (CI).
+
+2. Findings of the second review
+================================
+
+A second reading of the plan and the specification gave five more cases.
+Each was checked by the shortest run that shows it, or is listed where its
+part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - The first conversion after wake-up could sample with VCMB far from
+       0.8 V if the bottom plates were first lifted to the input in cycle 0.
+     - serious
+     - sar_ctrl tracks during all of WAKE (sw_top closed, bottom plates on
+       the inputs), so the charge is delivered before the first sample.
+     - ``wakeup`` bench prints ``vcmb_first_mv`` against the settled value
+       (own row ``wakeup_vcmb``, ``make long``).
+   * - R2-2
+     - An overload of VINP at 3.3 V and VINN at 0 V lifts the shorted top
+       plates during tracking and puts about 2 V on the comparator gates in
+       trial 1.
+     - serious
+     - Not fixed. An sg13_hv clamp on VCMB during tracking is the proposed
+       fix.
+     - Still open, listed as ``overrange_clamp``.
+   * - R2-3
+     - Skew between capacitor groups at a DAC update can pull a top plate
+       towards -0.6 V and lose charge through sw_top.
+     - serious
+     - The P and N arrays of a group share one bbm and ls_hv set, and the
+       DC set fails when a top plate goes below -0.3 V.
+     - Own row ``dc_set_top_plate`` (CI, every corner).
+   * - R2-4
+     - The model's SNDR would leave out DAC mismatch, kT/C and VCMB and
+       reference noise, and pass at 56.0 dB while the converter gives
+       55.4 dB.
+     - serious
+     - The model will draw capacitor weights at the budgeted 3 sigma with a
+       fixed seed, add kT/C, VCMB and reference noise, and print each term
+       beside its budget.
+     - Not built yet: a rule of the model's pending rows.
+   * - R2-5
+     - A host that stops CLK when it raises PD leaves the entry sequence
+       stalled with the bias on.
+     - serious
+     - CLK must run for 8 rising edges after PD rises (9 when PD is not
+       timed to CLK) and again for release.
+     - ``powerdown`` bench stops CLK after exactly that many edges
+       (``make long``).
