@@ -43,10 +43,12 @@ actrl     [clk_d rst_d pd_d range_d cmp_d]
 +         [sample_d trk_hi_d trk_lo_d cm_lo_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dum_n_d cmp_clk_d drv_en_d bias_en_d boost_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d drdy_d] sar_ctrl_rtl
 .model sar_ctrl_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/sar_cosim.vvp"] delay=100p)
 aout      [sample_d trk_hi_d trk_lo_d cm_lo_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dum_n_d cmp_clk_d drv_en_d bias_en_d boost_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d drdy_d]
-+         [sample_a trk_hi_a trk_lo_a cm_lo_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a dum_n_a cmp_clk_a drv_en_a bias_en_a boost_a data9_a data8_a data7_a data6_a data5_a data4_a data3_a data2_a data1_a data0_a drdy_a] from_logic
++         [sample_a trk_hi_a trk_lo_a cm_lo_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a dum_n_a cmp_clk_a drv_en_a bias_en_a boost_a data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 drdy] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p input_load=1f)
 
 * output boundary cells
+* DATA and DRDY go to the host, not to an analog block, so they are read at
+* the bridge. The synthesised-logic run of the sine bench loads them.
 xout_sample   sample sample_a vddd 0 sg13g2_buf_1
 xout_trk_hi   trk_hi trk_hi_a vddd 0 sg13g2_buf_1
 xout_trk_lo   trk_lo trk_lo_a vddd 0 sg13g2_buf_1
@@ -66,32 +68,9 @@ xout_cmp_clk  cmp_clk cmp_clk_a vddd 0 sg13g2_buf_1
 xout_drv_en   drv_en drv_en_a vddd 0 sg13g2_buf_1
 xout_bias_en  bias_en bias_en_a vddd 0 sg13g2_buf_1
 xout_boost    boost boost_a vddd 0 sg13g2_buf_1
-xout_data9    data9 data9_a vddd 0 sg13g2_buf_1
-xout_data8    data8 data8_a vddd 0 sg13g2_buf_1
-xout_data7    data7 data7_a vddd 0 sg13g2_buf_1
-xout_data6    data6 data6_a vddd 0 sg13g2_buf_1
-xout_data5    data5 data5_a vddd 0 sg13g2_buf_1
-xout_data4    data4 data4_a vddd 0 sg13g2_buf_1
-xout_data3    data3 data3_a vddd 0 sg13g2_buf_1
-xout_data2    data2 data2_a vddd 0 sg13g2_buf_1
-xout_data1    data1 data1_a vddd 0 sg13g2_buf_1
-xout_data0    data0 data0_a vddd 0 sg13g2_buf_1
-xout_drdy     drdy drdy_a vddd 0 sg13g2_buf_1
 
 * analog core
 xcore     vinp vinn vrefp vrefn vcm cmp sample trk_hi trk_lo cm_lo
 +         dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 +         dum_n cmp_clk drv_en bias_en boost vdda vddh 0 sar_core
 
-* data outputs loaded as a register input
-xload_data9  data9_l data9 vddd 0 sg13g2_buf_1
-xload_data8  data8_l data8 vddd 0 sg13g2_buf_1
-xload_data7  data7_l data7 vddd 0 sg13g2_buf_1
-xload_data6  data6_l data6 vddd 0 sg13g2_buf_1
-xload_data5  data5_l data5 vddd 0 sg13g2_buf_1
-xload_data4  data4_l data4 vddd 0 sg13g2_buf_1
-xload_data3  data3_l data3 vddd 0 sg13g2_buf_1
-xload_data2  data2_l data2 vddd 0 sg13g2_buf_1
-xload_data1  data1_l data1 vddd 0 sg13g2_buf_1
-xload_data0  data0_l data0 vddd 0 sg13g2_buf_1
-xload_drdy   drdy_l drdy vddd 0 sg13g2_buf_1

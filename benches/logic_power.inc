@@ -9,6 +9,7 @@
 * carries the logic alone.
 vvddd   vddd_s   0  {vdd}
 rvddd   vddd_s   vddd  1
+cvddd   vddd     0     1n
 vvddl   vddl_s   0  {vdd}
 rvddl   vddl_s   vddl  1
 
@@ -86,7 +87,9 @@ xload_data_0    data_0_l     data_0     vddl 0  sg13g2_buf_1
 xload_drdy      drdy_l       drdy       vddl 0  sg13g2_buf_1
 
 .save v(vddd_s) i(vvddd) v(drdy) v(data_0) v(data_1) v(data_2) v(data_3) v(data_4) v(data_5) v(data_6) v(data_7) v(data_8) v(data_9)
-.options method=trap reltol=1e-3
+* The logic alone stops with "timestep too small" on VDDD under trapezoidal
+* integration and under gear at reltol 1e-3, so this run keeps gear at 1e-4.
+.options method=gear reltol=1e-4
 
 *-------------------------------------------------------------------------------
 * Power and codes

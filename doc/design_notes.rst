@@ -33,16 +33,37 @@ port made the run hang at the first event. ``logic/sar_cosim.sv`` splits the
 outputs over two ports of 29 and 11 bits.
 
 1.3 The synthesised-logic run stopped with "timestep too small" on VDDD
-----------------------------------------------------------------------
+-----------------------------------------------------------------------
 
-The three-conversion run of the synthesised sar_ctrl fed VDDD through 1 ohm
-with no capacitance, and stopped at 0.69 us (trapezoidal) or 0.09 us (gear)
-with the time step collapsing on node ``vddd``. The supply node had only the
-cell capacitances, so each clock edge was a step on a stiff node.
+The three-conversion run of the synthesised sar_ctrl stopped with the time
+step collapsing on node ``vddd``: at 0.69 us under trapezoidal integration at
+reltol 1e-3, at 0.09 us under gear at 1e-3 and at 0.84 us under trapezoidal
+at 1e-4. A 1 nF decoupling capacitor on VDDD, as the supply pin has on chip,
+did not help on its own. Gear at reltol 1e-4 with the capacitor runs the
+whole 3.75 us and reads back the three codes the comparator pattern spells
+(700, 341 and 1000), at 27.3 uW on VDDD and about 1200 s of CPU. The run
+keeps those settings. The cause inside the cell netlist was not found.
 
-Fix: a 1 nF decoupling capacitor on VDDD, as the macro's supply pin has on
-chip. The power is still taken from the source current averaged over the
-three conversions, where the capacitor's net charge is zero.
+1.4 DATA and DRDY are read at the bridge
+----------------------------------------
+
+DATA and DRDY go to the host and to no analog block, so the converter decks
+read them at the bridge output and carry no boundary cell or load on them.
+This removes 22 sg13g2 cells (88 devices) from every converter deck. The
+VDDD power of the output stage is part of the synthesised-logic run, which
+loads every output with a buf_1.
+
+1.5 The offset figure cancelled the comparator offset
+-----------------------------------------------------
+
+The first offset post-processing added the final top-plate residue to the
+code, in steps of one LSB, before subtracting the ideal code of a zero
+input. The first eight mismatch samples then read within 0.12 LSB of zero
+although their codes spread from 511 to 514. The residue after the last
+trial is the input less the final DAC level, so code plus residue rebuilds
+the input and removes the comparator offset, which is the offset the host
+sees. The figure is now the code less the ideal continuous code of zero
+(511.5), and the residue is printed beside it.
 
 2. Analog blocks
 ================
@@ -84,6 +105,21 @@ same instant, and top_n dips to -0.154 V for about 2 ns before settling at
 0.03 V (typical, first conversion of ``dc_set``). It stays above the -0.3 V
 of the own row ``dc_set_top_plate``. The figure agrees within 1 mV between
 gear at reltol 1e-4 and trapezoidal at 1e-3.
+
+2.5 Top plate below -0.3 V at the first trial in range B
+---------------------------------------------------------
+
+The first DC-set run at typical met every code but printed a lowest top plate
+of -0.32 V, at the first trial of the range B code-0 conversion. The probe of
+the switch gates showed the lower eight groups, which leave tracking from
+VCMB, turning on 0.3 ns after groups 8 and 9. The lines trk_lo and cm_lo reach
+ten decoders each and trk_hi only two, all from the same buf_1 boundary cell,
+so the lower groups saw a slower edge. With the MSB already on VREFN and the
+lower quarter not yet on VREFP, top_n overshot below ground.
+
+Fix: fan-out buffers inside the core on the driver supply, buf_8 on trk_lo
+and cm_lo and buf_2 on trk_hi. The groups then turn on within 0.06 ns of each
+other, and the same conversion's lowest top plate is -0.026 V.
 
 3. Simulation time
 ==================
@@ -130,3 +166,14 @@ code 0. The converter decks therefore run trapezoidal at reltol 1e-3 with a
 5 ns step limit. Looser voltage and charge tolerances raised the number of
 points and were dropped. The rate is still about four times the 40 s
 target.
+
+3.2 Slow corner forty times slower in the matrix factorisation
+--------------------------------------------------------------
+
+The DC set at slow_cold ran at about 800 s of CPU per simulated microsecond,
+four times typical. ngspice's own rusage on the first 0.3 us showed 411 s of
+500 s in matrix factorisation, against 7 s at typical for a similar number
+of iterations. The default Sparse 1.3 solver re-pivots the 12276-equation
+matrix when the cold leakage conductances make its pivots small. With KLU
+(``klu`` in the options of every run) the same 0.3 us takes 41 s, of which
+2.5 s is factorisation.

@@ -55,14 +55,17 @@ proc converter::deck {name title body} {
 
 # Start every deck at once and wait for all of them. A shell around each run
 # reports the CPU time of its ngspice child, so the figure holds even when
-# the jobs share cores.
-proc converter::run {names} {
+# the jobs share cores. Runs named in urgent keep the normal priority and the
+# rest yield to them, so the longest single run is not stretched by the
+# others when CI starts more runs than it has cores.
+proc converter::run {names {urgent {}}} {
     variable dir
     set here [pwd]
     cd $dir
     set pipes {}
     foreach name $names {
-        set script "ngspice -b $name.sp > $name.log 2>&1; status=\$?; times > $name.cpu; exit \$status"
+        set nice [expr {$name in $urgent ? "" : "nice -n 5 "}]
+        set script "${nice}ngspice -b $name.sp > $name.log 2>&1; status=\$?; times > $name.cpu; exit \$status"
         lappend pipes $name [open [list | sh -c $script] r]
     }
     set failed {}
@@ -100,8 +103,10 @@ proc converter::cpu_seconds {name} {
     return $total
 }
 
+# A finite number only, since string is double takes nan and inf as well
 proc converter::figure {log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log -> value] || ![string is double -strict $value]} {
+    set number {[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?}
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $log -> value] || ![regexp "^$number\$" $value]} {
         error "the run printed no value for $name"
     }
     return $value

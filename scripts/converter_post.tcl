@@ -56,7 +56,7 @@ switch -- $bench {
             lassign $record code residue
             puts [format "code_%s = %d" $name $code]
             puts [format "residue_%s_mv = %.4f" $name [expr {$residue * 1e3}]]
-            puts [format "range_%s_lsb = %.4f" $name [measure::zero_offset $code $residue $lsbStep]]
+            puts [format "range_%s_lsb = %.4f" $name [measure::zero_offset $code [string toupper $name]]]
         }
     }
     wakeup {

@@ -242,11 +242,11 @@ proc measure::rising_edges {rows timeColumn column threshold} {
     return $edges
 }
 
-# Offset of a zero input in LSB, from the code and the residue that the final
-# DAC code leaves on the top plates. A residue of zero lies on the threshold
-# below the code, which for a zero input is code 512.
-proc measure::zero_offset {code residue step} {
-    expr {[fractional_code $code $residue $step] - 512.0}
+# Offset of the converter in LSB: the code of a zero input less the ideal
+# continuous code of zero. The residue is not added back, because it carries
+# the comparator offset that the code shows and would cancel it.
+proc measure::zero_offset {code range} {
+    code_error $code 0.0 $range
 }
 
 # Time from release to the end of the first conversion that is within

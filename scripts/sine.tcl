@@ -84,7 +84,7 @@ converter::write_file [file join $env(SIGNOFF_DIR) logic_power.sp] [join [list \
     [converter::read_file [file join $converter::root benches logic_power.inc]]] \n]
 lappend names logic_power
 
-set logs [converter::run $names]
+set logs [converter::run $names logic_power]
 
 #-------------------------------------------------------------------------------
 # Figures

@@ -172,13 +172,17 @@ test edges-none {a column that never rises lists nothing} -body {
     measure::rising_edges {{0 1} {1 0} {2 0}} 0 1 0.5
 } -result {}
 
-test offset-known {half a step of residue above code 513 is 1.5 LSB} -body {
-    format %.3f [measure::zero_offset 513 0.001 0.002]
-} -result 1.500
+test offset-known {code 513 of a zero input is 1.5 LSB of offset in range A} -body {
+    measure::zero_offset 513 A
+} -result 1.5
 
-test offset-sign {a negative residue below code 512 reads below zero} -body {
-    format %.3f [measure::zero_offset 511 -0.0005 0.002]
-} -result -1.250
+test offset-sign {code 509 reads below zero in range B} -body {
+    measure::zero_offset 509 B
+} -result -2.5
+
+test offset-range {an unknown range fails} -body {
+    measure::zero_offset 512 C
+} -returnCodes error -match glob -result {*unknown range*}
 
 test settled-first {the first code within tolerance of the last sets the time} -body {
     format %.3g [measure::settled_after {700 690 689 689} {2e-6 3e-6 4e-6 5e-6} 0.5e-6 1]

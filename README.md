@@ -1,0 +1,83 @@
+# sar_adc
+
+`sar_adc` is a 10-bit, 1 MS/s differential SAR ADC hard macro in IHP SG13G2 for
+the diagnostic monitor of an optical-link transceiver. It samples 3.3 V-domain
+sense signals on the bottom plates of a cap_cmim DAC through sg13_hv switches,
+and gives two input ranges by input sampling scaling: range A (plus or minus
+1.2 V differential) samples on the whole array, range B (plus or minus 1.6 V)
+on the upper three quarters with the rest held at VCM. This is the first cut:
+every block is hand-written SPICE on the kit's devices, simulated as a
+schematic with estimated wire loads. Nothing is drawn yet.
+
+## 1. Block diagram
+
+```
+            1 kOhm                     top_p
+ VINP ──────/\/\── sw_in ──┬─ cdac_p ───┬──── sw_top ─── VCMB ◄── vcm_buffer ◄── VCM
+                           │            │       │
+           VREFP, VREFN ── sw_ref       │     short                 comparator ──► cmp
+           VCMB ────────── sw_cm        │       │                   (StrongARM,   │
+                                        │       │                    SR latch)    │
+ VINN ──── (mirror of the P side) ── cdac_n ───┴──── top_n ──────────┘            ▼
+                                                                               sar_ctrl ◄── CLK RST_N PD RANGE
+   every switch gate ◄── ls_hv (to VDDH) ◄── bbm (one per group) ◄── codes ───┘   │
+                           ▲                    ▲                                 ▼
+                      supply_guard ──── driver supply                       DATA[9:0] DRDY
+```
+
+The P array follows the SAR code and the N array its complement. One bbm and
+one set of ls_hv serve a capacitor group of both arrays, with the N array's
+reference gates swapped.
+
+## 2. Results
+
+The following table gives the figures of the first cut. Every figure comes
+from the schematic. "CI" is `make check` on a clean clone; "make long" is the
+run of the benches that are too long for CI.
+
+| Figure | Limit | Typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| SNDR, 16-sample sine at 7/16 of 1 MS/s, range A (dB) | at least 56 | RESULT | | | CI, `sine` |
+| Power at 1 MS/s (uW) | at most 250 | RESULT | | | CI, `sine` |
+| of which VDDD, synthesised sar_ctrl (uW) | | RESULT | | | CI, `sine` |
+| DC-set error, both ranges (LSB) | at most 2 | RESULT | RESULT | RESULT | CI, `dc_set` |
+| Lowest top plate in the DC set (V) | at least -0.3 | RESULT | RESULT | RESULT | CI, `dc_set` |
+| VCM buffer phase margin (deg) | at least 60 | RESULT | RESULT | RESULT | CI, `vcm` |
+| Driver delay, non-overlap included (ns) | at most 6 | RESULT | RESULT | RESULT | CI, `switch_drive` |
+| Gain ratio, range B to range A | 0.74625 to 0.75375 | RESULT | RESULT | RESULT | make long, `gain` |
+| Offset, range A and B, 3 sigma of 20 samples (LSB) | within 10 | RESULT | | | make long, `offset` |
+| Wake-up to a valid code (us) | at most 2 | RESULT | RESULT | RESULT | make long, `wakeup` |
+| Power-down current (uA) | at most 1 | RESULT | RESULT | RESULT | make long, `powerdown` |
+
+Open items, unmet figures and the parts not built yet (the drawn switches,
+the real-number model, the logic flow and the datasheet) are listed with
+their reasons in `signoff/pending`, which CI prints. The design review and
+the design notes are in `doc/`.
+
+## 3. Use
+
+    make            # one typical conversion run: the DC set at typical
+    make check      # tcltests, then signoff run on every configuration in signoff/
+
+`make long` runs the gain, offset, wakeup and powerdown benches at every
+corner they name, outside CI. `make CORNER=slow_cold` runs the DC set at
+another corner.
+
+## 4. Integration
+
+The following rules hold for the host until the datasheet exists.
+
+| Rule | Reason |
+|---|---|
+| CLK keeps running for 9 rising edges after PD rises, and runs again before PD falls | sar_ctrl synchronises PD and clocks the power-down entry, which ends with the driver supply off after the 8th edge (a 9th covers PD inside the setup window of the first) |
+| RANGE is set at least one CLK cycle before the conversion that uses it | RANGE is taken at the first edge of each conversion and during wake-up |
+| VINP and VINN stay within 0.2 V to 1.4 V (range A) or 0 V to 1.6 V (range B) for a valid code | beyond that the code clips, and past about 0.5 V beyond full scale a top plate reaches the sw_top junction and the code folds back (no overrange detector yet) |
+| VDDA and VDDD come from one rail | the power-down current assumes no half-on gates between the two |
+
+## 5. Tools
+
+The build needs Icarus Verilog 13, Yosys, ngspice 45 with the kit's OSDI
+models, tclsh and make, and the IHP SG13G2 PDK under `PDK_ROOT`. Sign-off
+needs the `signoff` command on `PATH`. Only a run of `signoff` whose last line
+is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the
+run ends with `SIGNOFF OPEN`.
