@@ -18,13 +18,17 @@ vpd     pd_s    0 pwl(0 0 1.72u 0 1.7201u {vdd})
 
 * Trapezoidal integration at reltol 1e-3 keeps the whole converter within the
 * run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB.
-.option method=trap reltol=1e-3
+* The 1 Tohm shunt on every node gives the operating point a path through
+* the unpowered driver nodes, which KLU finds singular at fast_hot.
+.option method=trap reltol=1e-3 rshunt=1e12
 .tran 5n 3.6u
 .control
 save i(vvdda) i(vvddh) i(vvrefp) i(vvcm) i(vvddd) v(xcore.top_p) v(xcore.top_n) v(drdy) v(drv_en)
 run
 
 * currents once the entry is over and the rails have settled
+* The node shunts of the options add at most 12300 nodes x 3.6 V / 1 Tohm,
+* 44 nA, to the sum of the rails.
 meas tran ivdda  avg i(vvdda)  from=3.0u to=3.6u
 meas tran ivddh  avg i(vvddh)  from=3.0u to=3.6u
 meas tran ivrefp avg i(vvrefp) from=3.0u to=3.6u

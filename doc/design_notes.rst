@@ -100,11 +100,13 @@ are left unconnected.
 2.4 Top-plate dip at the first trial
 ------------------------------------
 
-At the first trial of a code-0 conversion the groups do not switch at the
-same instant, and top_n dips to -0.154 V for about 2 ns before settling at
-0.03 V (typical, first conversion of ``dc_set``). It stays above the -0.3 V
-of the own row ``dc_set_top_plate``. The figure agrees within 1 mV between
-gear at reltol 1e-4 and trapezoidal at 1e-3.
+At the first trial the groups do not switch at exactly the same instant, so a
+top plate that settles near ground dips below it for about 2 ns. Before the
+fan-out buffers of 2.5 the dip was -0.154 V in range A at code 0 (typical).
+With them the lowest top plate of the whole DC set is -0.067 V at typical
+and -0.102 V at slow_cold (``signoff sim signoff/sar_adc.toml dc_set``), above
+the -0.3 V of the own row ``dc_set_top_plate``. The dip agrees within 1 mV
+between gear at reltol 1e-4 and trapezoidal at 1e-3.
 
 2.5 Top plate below -0.3 V at the first trial in range B
 ---------------------------------------------------------
@@ -160,6 +162,12 @@ DC set (reset, WAKE and the code-0 conversion) at typical.
      - 154
      - -0.1543
 
+These runs used the default Sparse 1.3 solver with the first harness (before
+the fan-out buffers and with boundary cells on DATA). With KLU (3.2) and the
+present harness the three runs of the DC set take 156 s per simulated us at
+typical and 160 s at slow_cold, with seven to nine runs sharing the eight
+cores.
+
 The top plates of the trapezoidal run agree with gear at 1e-4 within 20 uV
 at every trial of that conversion, which is below 0.01 LSB, and both give
 code 0. The converter decks therefore run trapezoidal at reltol 1e-3 with a
@@ -177,3 +185,15 @@ of iterations. The default Sparse 1.3 solver re-pivots the 12276-equation
 matrix when the cold leakage conductances make its pivots small. With KLU
 (``klu`` in the options of every run) the same 0.3 us takes 41 s, of which
 2.5 s is factorisation.
+
+3.3 No operating point at fast_hot under KLU
+--------------------------------------------
+
+The first CI run stopped the DC set at fast_hot before the first time step.
+KLU reported a singular matrix at the request node of a bbm and then at the
+internal node of the rppd bias resistor of vcm_buffer, and gmin and source
+stepping failed. The driver supply is off at time zero, so the bbm nodes have
+no path but leakage, which at fast_hot leaves pivots that KLU rejects. A
+1 Tohm shunt from every node to ground (``rshunt=1e12``) in the converter
+decks gives them a path, and the same deck then starts and runs. The shunts
+add at most 44 nA to the power-down rail sum (12300 nodes at up to 3.6 V).

@@ -90,8 +90,8 @@ work that will build it.
      - serious
      - sw_in is sized for flat Ron over 0 V to 1.6 V at slow_cold with VDDH
        at 3.0 V.
-     - ``sw_in_ron`` bench at the three corners (CI) and the table of
-       section 2 in the sw_in Ron note. The model bench at slow_cold is not
+     - ``sw_in_ron`` bench at the three corners (CI) and the table in
+       "Input switch on-resistance", section 1. The model bench at slow_cold is not
        built yet.
    * - DR-10
      - The whole-converter decks are too slow for CI at the planned device
