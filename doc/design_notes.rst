@@ -197,3 +197,8 @@ no path but leakage, which at fast_hot leaves pivots that KLU rejects. A
 1 Tohm shunt from every node to ground (``rshunt=1e12``) in the converter
 decks gives them a path, and the same deck then starts and runs. The shunts
 add at most 44 nA to the power-down rail sum (12300 nodes at up to 3.6 V).
+
+The shunts are kept out of the sine record and the offset samples, which run
+at typical only. With them, the third of the four sine runs stopped with
+"timestep too small" at 2.23 us in CI, while the same run without them had
+completed.

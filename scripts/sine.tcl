@@ -40,9 +40,9 @@ for {set part 0} {$part < $parts} {incr part} {
     converter::deck $name "sine: samples $first to $last of $samples at $cycles/$samples of the sample rate" [subst -nocommands {
 * Trapezoidal integration at reltol 1e-3 keeps the whole converter within the
 * run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB.
-* The 1 Tohm shunt on every node gives the operating point a path through
-* the unpowered driver nodes, which KLU finds singular at fast_hot.
-.option method=trap reltol=1e-3 rshunt=1e12
+* The record runs at typical only, where the operating point needs no node
+* shunts, and with them one run stopped on "timestep too small" at 2.23 us.
+.option method=trap reltol=1e-3
 
 vinp_s  vinp_s  0 sin(0.8  $amplitude $frequency 0 0 $phase)
 vinn_s  vinn_s  0 sin(0.8 -$amplitude $frequency 0 0 $phase)
