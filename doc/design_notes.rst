@@ -202,3 +202,25 @@ The shunts are kept out of the sine record and the offset samples, which run
 at typical only. With them, the third of the four sine runs stopped with
 "timestep too small" at 2.23 us in CI, while the same run without them had
 completed.
+
+3.4 CI budget
+-------------
+
+The rate of about 150 s of CPU per simulated microsecond is four times the
+40 s that the architecture budgets. CI holds the sine record at typical
+(four runs of 4.7 us and the 3.75 us synthesised-logic run) and the DC set at
+three corners (three runs of 3.7 us to 4.7 us each), about 10500 CPU seconds
+on eight cores. The benches that break the budget are offset (20 mismatch
+samples, 55 us), gain (14 us over the corners), wakeup (14 us) and powerdown
+(11 us), which together would add about 14000 CPU seconds. They run from
+``make long`` and their rows stay on the pending list.
+
+What was tried, in order: gear at reltol 1e-3 and trapezoidal integration
+(2.6 times faster than gear at 1e-4, same codes and top plates), a 5 ns step
+limit (12 %), looser voltage and charge tolerances (slower, dropped), DATA
+read at the bridge (88 devices fewer), the KLU solver (twelve times faster at
+slow_cold, 15 % at typical), records split over parallel runs, and a lower
+priority for the converter runs so that the longest single run, the
+synthesised logic at about 1000 s, is not stretched. The remaining cost is
+PSP evaluation of about 1900 devices. A leaner bbm and ls_hv (1640 of the
+devices) is the next step.

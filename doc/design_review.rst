@@ -99,9 +99,11 @@ work that will build it.
      - serious
      - Three switch sizes, a 16-sample transistor sine and a measured CPU
        rate that sets record lengths.
-     - Recorded CPU per simulated microsecond in section 2 below and in the
-       design notes. The rate is about four times the 40 s target, so gain,
-       offset, wakeup and powerdown run outside CI (``make long``).
+     - ``sine`` and ``dc_set`` print their CPU per simulated microsecond
+       (153 s to 169 s in CI), and ``.ci/run`` prints its wall time (26 min
+       on eight cores). The rate is about four times the 40 s target, so
+       gain, offset, wakeup and powerdown run outside CI (``make long``).
+       The design notes, section 3, say what was tried.
    * - DR-11
      - Settling, drivers and non-overlap do not fit the 28 ns CLK-high phase.
      - moderate

@@ -14,4 +14,7 @@ Their rows stand in the pending list of the sign-off configuration. The
 figures below come from the schematic and were read from the logs of one
 such run. Failures are recorded as they came.
 
-RESULTS
+2. Results
+==========
+
+Not recorded yet.

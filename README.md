@@ -32,22 +32,28 @@ reference gates swapped.
 ## 2. Results
 
 The following table gives the figures of the first cut. Every figure comes
-from the schematic. "CI" is `make check` on a clean clone; "make long" is the
-run of the benches that are too long for CI.
+from the schematic. "CI" is `make check` on a clean clone, whose whole run
+took 26 minutes on eight cores; "make long" is the run of the benches that
+are too long for CI.
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| SNDR, 16-sample sine at 7/16 of 1 MS/s, range A (dB) | at least 56 | RESULT | | | CI, `sine` |
-| Power at 1 MS/s (uW) | at most 250 | RESULT | | | CI, `sine` |
-| of which VDDD, synthesised sar_ctrl (uW) | | RESULT | | | CI, `sine` |
-| DC-set error, both ranges (LSB) | at most 2 | RESULT | RESULT | RESULT | CI, `dc_set` |
-| Lowest top plate in the DC set (V) | at least -0.3 | RESULT | RESULT | RESULT | CI, `dc_set` |
-| VCM buffer phase margin (deg) | at least 60 | RESULT | RESULT | RESULT | CI, `vcm` |
-| Driver delay, non-overlap included (ns) | at most 6 | RESULT | RESULT | RESULT | CI, `switch_drive` |
-| Gain ratio, range B to range A | 0.74625 to 0.75375 | RESULT | RESULT | RESULT | make long, `gain` |
-| Offset, range A and B, 3 sigma of 20 samples (LSB) | within 10 | RESULT | | | make long, `offset` |
-| Wake-up to a valid code (us) | at most 2 | RESULT | RESULT | RESULT | make long, `wakeup` |
-| Power-down current (uA) | at most 1 | RESULT | RESULT | RESULT | make long, `powerdown` |
+| SNDR, 16-sample sine at 7/16 of 1 MS/s, range A (dB) | at least 56 | 68.0 | | | CI, `sine` |
+| Power at 1 MS/s (uW) | at most 250 | 104.1 | | | CI, `sine` |
+| of which VDDA, VDDH, VREFP, VCM (uW) | | 24.6, 42.7, 9.6, 0.0 | | | CI, `sine` |
+| of which VDDD, synthesised sar_ctrl (uW) | | 27.3 | | | CI, `sine` |
+| DC-set error, both ranges (LSB) | at most 2 | 0 | 0 | 0 | CI, `dc_set` |
+| Lowest top plate in the DC set (V) | at least -0.3 | -0.067 | -0.102 | -0.045 | CI, `dc_set` |
+| VCM buffer phase margin, lightest and heaviest DAC load (deg) | at least 60 | 85.2, 95.5 | 85.7, 94.5 | 84.4, 96.1 | CI, `vcm` |
+| VCMB within 5 mV after power-down release (us) | at most 0.5 | 0.36 | 1.00 (missed) | 0.17 | CI, `vcm` |
+| Driver delay, non-overlap included (ns) | at most 6 | 3.23 | 3.88 | 2.91 | CI, `switch_drive` |
+| Non-overlap at the switch gates (ns) | at least 1 | 2.11 | 2.41 | 1.98 | CI, `switch_drive` |
+| Comparator decision at 0.25 LSB (ns) | at most 15 | 0.82 | 1.39 | 0.64 | CI, `comparator` |
+| CPU per simulated us, DC set (s) | 40 (budget) | 154 | 169 | 155 | CI, `dc_set` |
+| Gain ratio, range B to range A | 0.74625 to 0.75375 | not recorded yet | | | make long, `gain` |
+| Offset, range A and B, 3 sigma of 20 samples (LSB) | within 10 | not recorded yet | | | make long, `offset` |
+| Wake-up to a valid code (us) | at most 2 | not recorded yet | | | make long, `wakeup` |
+| Power-down current (uA) | at most 1 | not recorded yet | | | make long, `powerdown` |
 
 Open items, unmet figures and the parts not built yet (the drawn switches,
 the real-number model, the logic flow and the datasheet) are listed with
