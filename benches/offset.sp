@@ -18,9 +18,9 @@ vpd     pd_s    0 0
 
 * Trapezoidal integration at reltol 1e-3 keeps the whole converter within the
 * run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB.
-* The mismatch samples run at typical only, where the operating point needs
-* no node shunts.
-.option method=trap reltol=1e-3
+* The 1 Tohm shunt on every node gives the operating point a path through
+* the unpowered driver nodes, which KLU can find singular under mismatch.
+.option method=trap reltol=1e-3 rshunt=1e12
 .tran 5n 2.75u
 .control
 save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(drdy)

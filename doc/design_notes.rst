@@ -198,10 +198,11 @@ no path but leakage, which at fast_hot leaves pivots that KLU rejects. A
 decks gives them a path, and the same deck then starts and runs. The shunts
 add at most 44 nA to the power-down rail sum (12300 nodes at up to 3.6 V).
 
-The shunts are kept out of the sine record and the offset samples, which run
-at typical only. With them, the third of the four sine runs stopped with
-"timestep too small" at 2.23 us in CI, while the same run without them had
-completed.
+The shunts are kept out of the sine record, which runs at typical only.
+With them, the third of its four runs stopped with "timestep too small" at
+2.23 us in CI, while the same run without them had completed. The offset
+samples keep them, because without them the operating point of the third
+mismatch sample failed in the same way as fast_hot.
 
 3.4 CI budget
 -------------
