@@ -100,7 +100,7 @@ work that will build it.
      - Three switch sizes, a 16-sample transistor sine and a measured CPU
        rate that sets record lengths.
      - ``sine`` and ``dc_set`` print their CPU per simulated microsecond
-       (153 s to 169 s in CI), and ``.ci/run`` prints its wall time (26 min
+       (146 s to 161 s in CI), and ``.ci/run`` prints its wall time (22 min
        on eight cores). The rate is about four times the 40 s target, so
        gain, offset, wakeup and powerdown run outside CI (``make long``).
        The design notes, section 3, say what was tried.

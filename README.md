@@ -33,8 +33,8 @@ reference gates swapped.
 
 The following table gives the figures of the first cut. Every figure comes
 from the schematic. "CI" is `make check` on a clean clone, whose whole run
-took 26 minutes on eight cores; "make long" is the run of the benches that
-are too long for CI.
+took 22 minutes on eight cores (1331 s); "make long" is the run of the
+benches that are too long for CI.
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -49,7 +49,8 @@ are too long for CI.
 | Driver delay, non-overlap included (ns) | at most 6 | 3.23 | 3.88 | 2.91 | CI, `switch_drive` |
 | Non-overlap at the switch gates (ns) | at least 1 | 2.11 | 2.41 | 1.98 | CI, `switch_drive` |
 | Comparator decision at 0.25 LSB (ns) | at most 15 | 0.82 | 1.39 | 0.64 | CI, `comparator` |
-| CPU per simulated us, DC set (s) | 40 (budget) | 154 | 169 | 155 | CI, `dc_set` |
+| CPU per simulated us, DC set (s) | 40 (budget) | 147 | 161 | 146 | CI, `dc_set` |
+| CPU per simulated us, sine record (s) | 40 (budget) | 153 | | | CI, `sine` |
 | Gain ratio, range B to range A | 0.74625 to 0.75375 | not recorded yet | | | make long, `gain` |
 | Offset, range A and B, 3 sigma of 20 samples (LSB) | within 10 | not recorded yet | | | make long, `offset` |
 | Wake-up to a valid code (us) | at most 2 | not recorded yet | | | make long, `wakeup` |
