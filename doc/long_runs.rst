@@ -17,4 +17,153 @@ such run. Failures are recorded as they came.
 2. Results
 ==========
 
-Not recorded yet.
+The following table gives the figures of the ``make long`` run made on the
+configuration of this commit, read from each run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Gain ratio, range B to range A
+     - 0.74625 to 0.75375
+     - 0.750008
+     - 0.750013
+     - 0.750046
+   * - Power-down current, rail sum (uA)
+     - at most 1
+     - 0.043
+     - 0.037
+     - 0.501
+   * - of which VDDA, VDDH, VREFP, VCM (nA)
+     -
+     - 6.6, 36.1, 1.1, -0.5
+     - 1.5, 35.8, 0.5, -0.4
+     - 443.9, 56.7, 1.2, -0.5
+   * - Lowest top plate during power-down entry (V)
+     -
+     - 0.136
+     - 0.101
+     - 0.162
+   * - Wake-up to a code within 1 LSB of the settled one (us)
+     - at most 2
+     - 1.573
+     - not recorded
+     - not recorded
+
+The gain runs met the row at every corner. The power-down figures are below
+the limit at every corner, but signoff voided these runs, because the
+deck's measure of the time drv_en falls reads ``vdd`` inside the control
+block, where it is not defined. The figures above are the rail currents that
+the same runs printed before that measure. At fast_hot VDDA carries 444 nA
+against a budget of 150 nA. The VDDH figures of about 36 nA are mostly the
+node shunts of the options (at most 44 nA), so the real VDDH leakage is not
+resolved by this run.
+
+The wakeup deck has the same fault in its VCMB measure, so every wakeup run
+was voided. The typical run had written its codes (640, 640, 640), and the
+bench's post-processing applied to them gives 1.573 us. The slow_cold and
+fast_hot runs were stopped before they ended. A first repair that moved the
+measures out of the control block stopped ngspice with "Cannot compute
+substitute", and was not kept. ``vcmb_first_mv`` has no value yet.
+
+The following table gives the offset of each mismatch sample at typical.
+Range A and range B gave the same code in every sample, so one column
+serves both. The residue is top_n less top_p after the final trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - Offset (LSB)
+     - Residue (mV)
+   * - 1
+     - 510
+     - -1.5
+     - 4.11
+   * - 2
+     - 510
+     - -1.5
+     - 4.44
+   * - 3
+     - 513
+     - 1.5
+     - -2.27
+   * - 4
+     - 513
+     - 1.5
+     - -2.07
+   * - 5
+     - 510
+     - -1.5
+     - 4.22
+   * - 6
+     - 510
+     - -1.5
+     - 4.42
+   * - 7
+     - 512
+     - 0.5
+     - 0.24
+   * - 8
+     - 511
+     - -0.5
+     - 1.99
+   * - 9
+     - 511
+     - -0.5
+     - 2.13
+   * - 10
+     - 509
+     - -2.5
+     - 6.53
+   * - 11
+     - 513
+     - 1.5
+     - -1.91
+   * - 12
+     - 511
+     - -0.5
+     - 2.27
+   * - 13
+     - 513
+     - 1.5
+     - -2.00
+   * - 14
+     - 511
+     - -0.5
+     - 2.23
+   * - 15
+     - 512
+     - 0.5
+     - 0.01
+   * - 16
+     - 509
+     - -2.5
+     - 6.50
+   * - 17
+     - 511
+     - -0.5
+     - 2.13
+   * - 18
+     - failed
+     -
+     -
+   * - 19
+     - 511
+     - -0.5
+     - 2.29
+   * - 20
+     - 510
+     - -1.5
+     - 4.36
+
+Sample 18 stopped with "timestep too small" at 1.29 us, so signoff counts the
+row as not measured. Over the other 19 samples the mean is -0.45 LSB and the
+standard deviation 1.31 LSB, so mean minus and plus 3 sigma are -4.38 LSB
+and 3.49 LSB, within the 10 LSB limit. This statistic was computed from the
+printed offsets, not by signoff.
