@@ -225,3 +225,17 @@ priority for the converter runs so that the longest single run, the
 synthesised logic at about 1000 s, is not stretched. The remaining cost is
 PSP evaluation of about 1900 devices. A leaner bbm and ls_hv (1640 of the
 devices) is the next step.
+
+4. Benches
+==========
+
+4.1 The wakeup and powerdown decks read vdd in their control blocks
+-------------------------------------------------------------------
+
+Both decks measure a crossing at ``{vdd/2}`` inside ``.control``, where the
+deck parameters are not defined, so the measure fails and signoff voids the
+run although the conversions and rail currents were simulated. Moving the
+measures into netlist ``.meas`` lines stopped ngspice with "Cannot compute
+substitute" and was not kept. The fix is still open, and the wakeup and
+powerdown rows stay on the pending list with the figures that the voided
+runs printed.
