@@ -23,8 +23,10 @@ vpd     pd_s    0 pwl(0 0 1.72u 0 1.7201u {vdd})
 .option method=trap reltol=1e-3 rshunt=1e12
 .tran 5n 3.6u
 .control
-save i(vvdda) i(vvddh) i(vvrefp) i(vvcm) i(vvddd) v(xcore.top_p) v(xcore.top_n) v(drdy) v(drv_en)
+save i(vvdda) i(vvddh) i(vvrefp) i(vvcm) i(vvddd) v(xcore.top_p) v(xcore.top_n) v(drdy) v(drv_en) v(vddd)
 run
+* the control block cannot read vdd, so the crossing level comes from VDDD
+let half = 0.5 * vecmax(v(vddd))
 
 * currents once the entry is over and the rails have settled
 * The node shunts of the options add at most 12300 nodes x 3.6 V / 1 Tohm,
@@ -52,7 +54,7 @@ meas tran top_min_p min v(xcore.top_p) from=1.72u to=3.6u
 meas tran top_min_n min v(xcore.top_n) from=1.72u to=3.6u
 let top_min = min(top_min_p, top_min_n)
 echo "top_min_v = $&top_min"
-meas tran drv_off when v(drv_en)={vdd/2} fall=last
+meas tran drv_off when v(drv_en)=$&half fall=last
 let drv_off_us = drv_off * 1e6
 echo "drv_en_off_us = $&drv_off_us"
 .endc

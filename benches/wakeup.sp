@@ -21,17 +21,17 @@ vpd     pd_s    0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 .option method=trap reltol=1e-3 rshunt=1e12
 .tran 5n 4.8u
 .control
-save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(drdy)
+save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(drdy) v(vddd)
 + v(xcore.top_p) v(xcore.top_n) v(sample) v(xcore.vcmb)
 run
+* the control block cannot read vdd, so the crossing level comes from VDDD
+let half = 0.5 * vecmax(v(vddd))
 wrdata wakeup_codes.txt v(drdy) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(xcore.top_p) v(xcore.top_n)
 
 * VCMB at the first sampling instant against the third
-meas tran sample_first when v(sample)={vdd/2} fall=1
-meas tran sample_third when v(sample)={vdd/2} fall=3
-meas tran vcmb_first find v(xcore.vcmb) at=sample_first
-meas tran vcmb_third find v(xcore.vcmb) at=sample_third
+meas tran vcmb_first find v(xcore.vcmb) when v(sample)=$&half fall=1
+meas tran vcmb_third find v(xcore.vcmb) when v(sample)=$&half fall=3
 let vcmb_step = (vcmb_first - vcmb_third) * 1e3
 echo "vcmb_first_mv = $&vcmb_step"
 .endc

@@ -232,10 +232,12 @@ devices) is the next step.
 4.1 The wakeup and powerdown decks read vdd in their control blocks
 -------------------------------------------------------------------
 
-Both decks measure a crossing at ``{vdd/2}`` inside ``.control``, where the
-deck parameters are not defined, so the measure fails and signoff voids the
+Both decks measured a crossing at ``{vdd/2}`` inside ``.control``, where the
+deck parameters are not defined, so the measure failed and signoff voided the
 run although the conversions and rail currents were simulated. Moving the
-measures into netlist ``.meas`` lines stopped ngspice with "Cannot compute
-substitute" and was not kept. The fix is still open, and the wakeup and
-powerdown rows stay on the pending list with the figures that the voided
-runs printed.
+measures into netlist ``.meas`` lines failed as well, because a netlist
+``at=`` cannot name another measure, and the ``param`` measures were
+evaluated a second time as failed. The decks now take the level in the
+control block from the simulated VDDD (``0.5 * vecmax(v(vddd))``) and use
+``find ... when``, which a short deck of known crossings read back exactly
+(50 mV and 0.1005 us).

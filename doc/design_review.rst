@@ -143,8 +143,8 @@ part is not built.
      - sar_ctrl tracks during all of WAKE (sw_top closed, bottom plates on
        the inputs), so the charge is delivered before the first sample.
      - ``wakeup`` bench prints ``vcmb_first_mv`` against the settled value
-       (own row ``wakeup_vcmb``, ``make long``). Its measure is broken in
-       the first cut, so the row has no value yet.
+       (own row ``wakeup_vcmb``, ``make long``). It reads -0.44 mV at
+       worst (slow_cold).
    * - R2-2
      - An overload of VINP at 3.3 V and VINN at 0 V lifts the shorted top
        plates during tracking and puts about 2 V on the comparator gates in

@@ -48,27 +48,31 @@ configuration of this commit, read from each run folder.
      - 0.136
      - 0.101
      - 0.162
+   * - drv_en off after PD rises at 1.72 us (us)
+     -
+     - 2.198
+     - 2.198
+     - 2.198
    * - Wake-up to a code within 1 LSB of the settled one (us)
      - at most 2
      - 1.573
-     - not recorded
-     - not recorded
+     - 1.573
+     - 1.573
+   * - VCMB at the first sample against the third (mV)
+     - within 5
+     - -0.20
+     - -0.44
+     - -0.04
 
-The gain runs met the row at every corner. The power-down figures are below
-the limit at every corner, but signoff voided these runs, because the
-deck's measure of the time drv_en falls reads ``vdd`` inside the control
-block, where it is not defined. The figures above are the rail currents that
-the same runs printed before that measure. At fast_hot VDDA carries 444 nA
-against a budget of 150 nA. The VDDH figures of about 36 nA are mostly the
-node shunts of the options (at most 44 nA), so the real VDDH leakage is not
-resolved by this run.
-
-The wakeup deck has the same fault in its VCMB measure, so every wakeup run
-was voided. The typical run had written its codes (640, 640, 640), and the
-bench's post-processing applied to them gives 1.573 us. The slow_cold and
-fast_hot runs were stopped before they ended. A first repair that moved the
-measures out of the control block stopped ngspice with "Cannot compute
-substitute", and was not kept. ``vcmb_first_mv`` has no value yet.
+Gain, wakeup, the power-down current and the VCMB check met their rows at
+every corner. The wakeup stretch row (1 us) is missed at 1.573 us and gates
+nothing. The gain and offset figures come from the full ``make long`` run.
+The wakeup and power-down figures come from a rerun of those two benches
+(``signoff sim sweeps/sar_adc_long.toml wakeup powerdown``) after their
+measures were repaired (design notes, section 4.1). At fast_hot VDDA carries
+444 nA against a budget line of 150 nA. The VDDH figures of about 36 nA are
+mostly the node shunts of the options (at most 44 nA), so the real VDDH
+leakage is not resolved by these runs.
 
 The following table gives the offset of each mismatch sample at typical.
 Range A and range B gave the same code in every sample, so one column

@@ -86,6 +86,15 @@ proc converter::run {names {urgent {}}} {
     return $result
 }
 
+# Codes of a run's wrdata of drdy and data9 .. data0, read 20 ns after each
+# DRDY edge
+proc converter::codes {name} {
+    variable dir
+    global env
+    set rows [measure::read_table [file join $dir ${name}_codes.txt] 22]
+    measure::strobe_codes $rows 0 1 {3 5 7 9 11 13 15 17 19 21} [expr {$env(SIGNOFF_VDD) / 2.0}] 20e-9
+}
+
 # CPU seconds of the ngspice child, from the second line of the shell's times
 proc converter::cpu_seconds {name} {
     variable dir

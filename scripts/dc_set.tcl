@@ -92,8 +92,7 @@ set topMin {}
 set cpu 0.0
 set simulated 0.0
 foreach name $names part $parts {
-    set rows  [measure::read_table [file join $env(SIGNOFF_DIR) ${name}_codes.txt] 22]
-    set codes [measure::strobe_codes $rows 0 1 {3 5 7 9 11 13 15 17 19 21} [expr {$vdd / 2.0}] 20e-9]
+    set codes [converter::codes $name]
     if {[llength $codes] != [llength $part] / 2} {
         error "dc_set: run $name gave [llength $codes] codes, expected [expr {[llength $part] / 2}]"
     }

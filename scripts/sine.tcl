@@ -99,8 +99,7 @@ foreach rail {vdda vddh vrefp vcm} {
 }
 for {set part 0} {$part < $parts} {incr part} {
     set name sine_$part
-    set rows [measure::read_table [file join $env(SIGNOFF_DIR) ${name}_codes.txt] 22]
-    set partCodes [measure::strobe_codes $rows 0 1 {3 5 7 9 11 13 15 17 19 21} [expr {$vdd / 2.0}] 20e-9]
+    set partCodes [converter::codes $name]
     if {[llength $partCodes] != $perPart} {
         error "sine: run $name gave [llength $partCodes] codes, expected $perPart"
     }
