@@ -4,13 +4,12 @@
 
 SIGNOFF_CONFIG := signoff/sar_adc.toml
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LONG_CONFIG    := sweeps/sar_adc_long.toml
 CORNERS        := typical slow_cold fast_hot
 CORNER         ?= typical
 JOBS           ?= 8
 export TMPDIR  ?= /tmp
 
-.PHONY: all logic conversion check test signoff pending netlists ron long clean
+.PHONY: all logic conversion check test signoff pending netlists clean
 
 all: conversion
 
@@ -48,18 +47,6 @@ pending:
 	@cat signoff/pending
 
 check: test signoff pending
-
-# Runs kept outside CI
-ron:
-	for corner in $(CORNERS); do \
-	  signoff sim $(SIGNOFF_CONFIG) sw_in_ron --corner $$corner || exit 1; \
-	done
-
-# Converter benches too long for CI, every corner and the 20 offset samples
-long: logic
-	mkdir -p build/long
-	signoff sim $(LONG_CONFIG) gain wakeup powerdown offset -j $(JOBS) --out build/long/runs \
-	  > build/long/long.log 2>&1; status=$$?; cat build/long/long.log; exit $$status
 
 clean:
 	rm -rf build

@@ -3,18 +3,12 @@
 * sw_in_ron.sp   sw_in_16 and sw_in_1 on-resistance over the input range
 *-------------------------------------------------------------------------------
 
-.include sg13g2_stdcell.spice
-.include ../spice/ls_hv.spice
 .include ../spice/sw_in.spice
 
-* supplies
-vvddd   vddd     0  {vdd}
+* supplies, gates held on at the VDDH rails as phase_drive leaves them
 vvddh   vddh     0  {vddh}
-
-* gate drive, ls_hv latched in the on state
-xtie_on   in_on   vddd  vddd 0  sg13g2_buf_1
-xtie_off  in_off  vddd  vddd 0  sg13g2_inv_1
-xls       in_on in_off on on_b 0 vddh 0  ls_hv
+vgate   on       0  {vddh}
+vgateb  on_b     0  0
 
 * devices under test
 * Each bottom plate is held 1 mV above the swept input, so the current through

@@ -1,10 +1,11 @@
-* switch drive chain of one 512 group
+* switch drive of the 512 group and the phase lines
 *-------------------------------------------------------------------------------
-* switch_drive.sp   bbm, ls_hv and 512-group switches, delay and tracking
+* switch_drive.sp   phase_drive, bbm, ls_hv and their switches
 *-------------------------------------------------------------------------------
 
 .include sg13g2_stdcell.spice
 .include ../spice/supply_guard.spice
+.include ../spice/phase_drive.spice
 .include ../spice/bbm.spice
 .include ../spice/ls_hv.spice
 .include ../spice/sw_in.spice
@@ -22,173 +23,258 @@ vvddh   vddh     0  {vddh}
 vvrefp  vrefp_s  0  {vref_p}
 vvrefn  vrefn_s  0  0
 vvcmb   vcmb_s   0  0.8
-vvin    in_s     0  {vin}
-rrefp   vrefp_s  vrefp  2
-rrefn   vrefn_s  vrefn  2
+vvinp   inp_s    0  {vin}
+vvinn   inn_s    0  0
+rrefp   vrefp_s  vrefp  5
+rrefn   vrefn_s  vrefn  5
 rcmb    vcmb_s   vcmb   50
-rin     in_s     in     1k
+rinp    inp_s    inp    1k
+rinn    inn_s    inn    1k
 
-* requests from the logic
-* VREFN from the start, cm 10-40 ns, VREFN again, track 70-270 ns, then bit
-* 1, 0, 1 at 270, 320 and 370 ns. Power-down from 420 to 620 ns holds the
-* VREFP state, wake-up at 620 ns. Tracking starts from 0 V towards the top of
-* the input range, the largest step at the highest on-resistance.
-vcm     cm_l     0  pulse(0 {vdd} 10n  100p 100p 30n   1)
-vtrk    trk_l    0  pulse(0 {vdd} 70n  100p 100p 200n  1)
+*-------------------------------------------------------------------------------
+* Requests from the logic
+*-------------------------------------------------------------------------------
+* Range B tracking 10-40 ns, range A tracking 70-270 ns, then bit 9 at 1, 0,
+* 1 from 270, 320 and 370 ns. Power-down from 420 to 620 ns holds the VREFP
+* state, wake-up at 620 ns. Range A tracking starts from VREFN towards the top
+* of the input range, the largest step at the highest on-resistance.
+vtrk    trk_l    0  pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 70n 0 70.1n {vdd} 270n {vdd} 270.1n 0)
+vtrklo  trklo_l  0  pwl(0 0 70n 0 70.1n {vdd} 270n {vdd} 270.1n 0)
+vcm     cm_l     0  pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0)
 vbit    bit_l    0  pwl(0 0 100n 0 100.1n {vdd} 320n {vdd} 320.1n 0 370n 0 370.1n {vdd})
 ven     en_l     0  pwl(0 {vdd} 420n {vdd} 420.1n 0 620n 0 620.1n {vdd})
-xbcm    cm       cm_l   vddd 0  sg13g2_buf_1
-xbtrk   trk      trk_l  vddd 0  sg13g2_buf_1
-xbbit   bit      bit_l  vddd 0  sg13g2_buf_1
-xben    drv_en   en_l   vddd 0  sg13g2_buf_1
+xbtrk   trk      trk_l    vddd 0  sg13g2_buf_1
+xbtrklo trk_lo   trklo_l  vddd 0  sg13g2_buf_1
+xbcm    cm       cm_l     vddd 0  sg13g2_buf_1
+xbbit   bit      bit_l    vddd 0  sg13g2_buf_1
+xben    drv_en   en_l     vddd 0  sg13g2_buf_1
 
-* driver supply and decoder
+*-------------------------------------------------------------------------------
+* Drivers
+*-------------------------------------------------------------------------------
 xguard  vdda vddh 0 drv_en vdrv guard  supply_guard
-xbbm    trk cm bit in_on in_off cm_on cm_off p_on p_off n_on n_off vdrv 0  bbm
+xphase  trk trk_lo cm ref_en gin_hi ginb_hi gin_lo ginb_lo gcm_lo guard vdrv vddh 0  phase_drive
+xbbm    ref_en bit p_on p_off n_on n_off vdrv 0  bbm
+xlsp    p_on p_off g_p guard vddh 0  ls_hv
+xlsn    n_on n_off g_n guard vddh 0  ls_hv
 
-* level shifters
-xlsin   in_on in_off g_in g_in_b guard vddh 0  ls_hv
-xlscm   cm_on cm_off g_cm g_cm_b guard vddh 0  ls_hv
-xlsp    p_on  p_off  g_p  g_p_b  guard vddh 0  ls_hv
-xlsn    n_on  n_off  g_n  g_n_b  guard vddh 0  ls_hv
+* the other ten decoders on the reference enable, the first for the lumped groups
+xref_load1 ref_en vss_l1 p1 pb1 n1 nb1 vdrv 0  bbm
+xref_load2 ref_en vss_l2 p2 pb2 n2 nb2 vdrv 0  bbm
+xref_load3 ref_en vss_l3 p3 pb3 n3 nb3 vdrv 0  bbm
+xref_load4 ref_en vss_l4 p4 pb4 n4 nb4 vdrv 0  bbm
+xref_load5 ref_en vss_l5 p5 pb5 n5 nb5 vdrv 0  bbm
+xref_load6 ref_en vss_l6 p6 pb6 n6 nb6 vdrv 0  bbm
+xref_load7 ref_en vss_l7 p7 pb7 n7 nb7 vdrv 0  bbm
+xref_load8 ref_en vss_l8 p8 pb8 n8 nb8 vdrv 0  bbm
+xref_load9 ref_en vss_l9 p9 pb9 n9 nb9 vdrv 0  bbm
+xref_load10 ref_en vss_l10 p10 pb10 n10 nb10 vdrv 0  bbm
+vbits   vss_l1 0 0
+rb2 vss_l2 vss_l1 1
+rb3 vss_l3 vss_l1 1
+rb4 vss_l4 vss_l1 1
+rb5 vss_l5 vss_l1 1
+rb6 vss_l6 vss_l1 1
+rb7 vss_l7 vss_l1 1
+rb8 vss_l8 vss_l1 1
+rb9 vss_l9 vss_l1 1
+rb10 vss_l10 vss_l1 1
 
-* gate routes to the switch column, estimated wire load
-xcw_in    g_in    0  cparasitic c=20f
-xcw_in_b  g_in_b  0  cparasitic c=20f
-xcw_cm    g_cm    0  cparasitic c=20f
-xcw_p     g_p     0  cparasitic c=20f
-xcw_n     g_n     0  cparasitic c=20f
-
-* switches of the 512 group
-xsin0   bot in g_in g_in_b vddh 0  sw_in_16
-xsin1   bot in g_in g_in_b vddh 0  sw_in_16
-xscm0   bot vcmb g_cm 0  sw_cm_16
-xscm1   bot vcmb g_cm 0  sw_cm_16
-xsref0  bot vrefp vrefn g_p g_n 0  sw_ref_16
-xsref1  bot vrefp vrefn g_p g_n 0  sw_ref_16
-
-* group capacitance, 1.84 pF to the top plate
-xc0     top bot  cap_cmim w=17.5u l=17.5u
-xc1     top bot  cap_cmim w=17.5u l=17.5u
-xc2     top bot  cap_cmim w=17.5u l=17.5u
-xc3     top bot  cap_cmim w=17.5u l=17.5u
+* route estimates, as in the core
+xcw_gin_hi   gin_hi   0  cparasitic c=60f
+xcw_ginb_hi  ginb_hi  0  cparasitic c=60f
+xcw_gin_lo   gin_lo   0  cparasitic c=60f
+xcw_ginb_lo  ginb_lo  0  cparasitic c=60f
+xcw_gcm_lo   gcm_lo   0  cparasitic c=60f
+xcw_ref_en   ref_en   0  cparasitic c=40f
+xcw_p        g_p      0  cparasitic c=25f
+xcw_n        g_n      0  cparasitic c=25f
 
 *-------------------------------------------------------------------------------
-* rest of the array
+* Switches and capacitors of both arrays
 *-------------------------------------------------------------------------------
-* The other 512 units of the side are lumped into a second group with its own
-* decoder and shifters, so the 1 kohm source tracks the full 4.1 pF (wcs). It
-* stays on VREFN after tracking.
-vbitr   bitr_l   0  0
-xbbitr  bitr     bitr_l vddd 0  sg13g2_buf_1
-xbbmr   trk cm bitr in_on_r in_off_r cm_on_r cm_off_r p_on_r p_off_r n_on_r n_off_r vdrv 0  bbm
-xlsinr  in_on_r in_off_r g_in_r g_in_b_r guard vddh 0  ls_hv
-xlscmr  cm_on_r cm_off_r g_cm_r g_cm_b_r guard vddh 0  ls_hv
-xlspr   p_on_r  p_off_r  g_p_r  g_p_b_r  guard vddh 0  ls_hv
-xlsnr   n_on_r  n_off_r  g_n_r  g_n_b_r  guard vddh 0  ls_hv
-xcw_inr   g_in_r    0  cparasitic c=20f
-xcw_in_br g_in_b_r  0  cparasitic c=20f
-xcw_cmr   g_cm_r    0  cparasitic c=20f
-xcw_pr    g_p_r     0  cparasitic c=20f
-xcw_nr    g_n_r     0  cparasitic c=20f
-xsin0r  bot_r in g_in_r g_in_b_r vddh 0  sw_in_16
-xsin1r  bot_r in g_in_r g_in_b_r vddh 0  sw_in_16
-xscm0r  bot_r vcmb g_cm_r 0  sw_cm_16
-xscm1r  bot_r vcmb g_cm_r 0  sw_cm_16
-xsref0r bot_r vrefp vrefn g_p_r g_n_r 0  sw_ref_16
-xsref1r bot_r vrefp vrefn g_p_r g_n_r 0  sw_ref_16
-xc0r    top bot_r  cap_cmim w=17.5u l=17.5u
-xc1r    top bot_r  cap_cmim w=17.5u l=17.5u
-xc2r    top bot_r  cap_cmim w=17.5u l=17.5u
-xc3r    top bot_r  cap_cmim w=17.5u l=17.5u
-
-* top plate held at VCMB by sw_top during tracking
+* Group 9 of each array has its own plate. Group 8 and the lower groups are
+* lumped per array, and their reference switches follow a decoder whose bit
+* stays low, so the P side goes to VREFN in the trials. The top
+* plates are held at VCMB by sw_top during tracking.
 vtop    top 0  0.8
+xls_pr  p1 pb1 gref_p guard vddh 0  ls_hv
+xls_nr  n1 nb1 gref_n guard vddh 0  ls_hv
+xcw_pr  gref_p   0  cparasitic c=25f
+xcw_nr  gref_n   0  cparasitic c=25f
 
-.save v(cm) v(trk) v(bit) v(vdrv) v(bot) v(bot_r) v(g_in) v(g_in_b) v(g_cm) v(g_p) v(g_n)
-+ v(g_cm_b) v(g_p_b) v(g_n_b) i(vvddh)
+* P array
+xin_p9_0  b9p inp gin_hi ginb_hi vddh 0  sw_in_16
+xin_p9_1  b9p inp gin_hi ginb_hi vddh 0  sw_in_16
+xref_p9_0 b9p vrefp vrefn g_p g_n 0  sw_ref_16
+xref_p9_1 b9p vrefp vrefn g_p g_n 0  sw_ref_16
+xin_p8    b8p inp gin_hi ginb_hi vddh 0  sw_in_16
+xref_p8   b8p vrefp vrefn gref_p gref_n 0  sw_ref_16
+xin_plo4a blp inp gin_lo ginb_lo vddh 0  sw_in_4
+xin_plo4b blp inp gin_lo ginb_lo vddh 0  sw_in_4
+xin_plo4c blp inp gin_lo ginb_lo vddh 0  sw_in_4
+xin_plo1a blp inp gin_lo ginb_lo vddh 0  sw_in_1
+xin_plo1b blp inp gin_lo ginb_lo vddh 0  sw_in_1
+xin_plo1c blp inp gin_lo ginb_lo vddh 0  sw_in_1
+xin_plo1d blp inp gin_lo ginb_lo vddh 0  sw_in_1
+xin_plo1e blp inp gin_lo ginb_lo vddh 0  sw_in_1
+xin_plo1f blp inp gin_lo ginb_lo vddh 0  sw_in_1
+xin_plo1g blp inp gin_lo ginb_lo vddh 0  sw_in_1
+xin_plo1h blp inp gin_lo ginb_lo vddh 0  sw_in_1
+xcm_plo4a blp vcmb gcm_lo 0  sw_cm_4
+xcm_plo4b blp vcmb gcm_lo 0  sw_cm_4
+xcm_plo4c blp vcmb gcm_lo 0  sw_cm_4
+xcm_plo1a blp vcmb gcm_lo 0  sw_cm_1
+xcm_plo1b blp vcmb gcm_lo 0  sw_cm_1
+xcm_plo1c blp vcmb gcm_lo 0  sw_cm_1
+xcm_plo1d blp vcmb gcm_lo 0  sw_cm_1
+xcm_plo1e blp vcmb gcm_lo 0  sw_cm_1
+xcm_plo1f blp vcmb gcm_lo 0  sw_cm_1
+xcm_plo1g blp vcmb gcm_lo 0  sw_cm_1
+xcm_plo1h blp vcmb gcm_lo 0  sw_cm_1
+xref_plo  blp vrefp vrefn gref_p gref_n 0  sw_ref_16
+xc9p0   top b9p  cap_cmim w=17.5u l=17.5u
+xc9p1   top b9p  cap_cmim w=17.5u l=17.5u
+xc9p2   top b9p  cap_cmim w=17.5u l=17.5u
+xc9p3   top b9p  cap_cmim w=17.5u l=17.5u
+xc8p0   top b8p  cap_cmim w=17.5u l=17.5u
+xc8p1   top b8p  cap_cmim w=17.5u l=17.5u
+xclop0  top blp  cap_cmim w=17.5u l=17.5u
+xclop1  top blp  cap_cmim w=17.5u l=17.5u
+
+* N array, reference gates of group 9 swapped
+xin_n9_0  b9n inn gin_hi ginb_hi vddh 0  sw_in_16
+xin_n9_1  b9n inn gin_hi ginb_hi vddh 0  sw_in_16
+xref_n9_0 b9n vrefp vrefn g_n g_p 0  sw_ref_16
+xref_n9_1 b9n vrefp vrefn g_n g_p 0  sw_ref_16
+xin_n8    b8n inn gin_hi ginb_hi vddh 0  sw_in_16
+xref_n8   b8n vrefp vrefn gref_n gref_p 0  sw_ref_16
+xin_nlo4a bln inn gin_lo ginb_lo vddh 0  sw_in_4
+xin_nlo4b bln inn gin_lo ginb_lo vddh 0  sw_in_4
+xin_nlo4c bln inn gin_lo ginb_lo vddh 0  sw_in_4
+xin_nlo1a bln inn gin_lo ginb_lo vddh 0  sw_in_1
+xin_nlo1b bln inn gin_lo ginb_lo vddh 0  sw_in_1
+xin_nlo1c bln inn gin_lo ginb_lo vddh 0  sw_in_1
+xin_nlo1d bln inn gin_lo ginb_lo vddh 0  sw_in_1
+xin_nlo1e bln inn gin_lo ginb_lo vddh 0  sw_in_1
+xin_nlo1f bln inn gin_lo ginb_lo vddh 0  sw_in_1
+xin_nlo1g bln inn gin_lo ginb_lo vddh 0  sw_in_1
+xin_nlo1h bln inn gin_lo ginb_lo vddh 0  sw_in_1
+xcm_nlo4a bln vcmb gcm_lo 0  sw_cm_4
+xcm_nlo4b bln vcmb gcm_lo 0  sw_cm_4
+xcm_nlo4c bln vcmb gcm_lo 0  sw_cm_4
+xcm_nlo1a bln vcmb gcm_lo 0  sw_cm_1
+xcm_nlo1b bln vcmb gcm_lo 0  sw_cm_1
+xcm_nlo1c bln vcmb gcm_lo 0  sw_cm_1
+xcm_nlo1d bln vcmb gcm_lo 0  sw_cm_1
+xcm_nlo1e bln vcmb gcm_lo 0  sw_cm_1
+xcm_nlo1f bln vcmb gcm_lo 0  sw_cm_1
+xcm_nlo1g bln vcmb gcm_lo 0  sw_cm_1
+xcm_nlo1h bln vcmb gcm_lo 0  sw_cm_1
+xref_nlo  bln vrefp vrefn gref_n gref_p 0  sw_ref_16
+xc9n0   top b9n  cap_cmim w=17.5u l=17.5u
+xc9n1   top b9n  cap_cmim w=17.5u l=17.5u
+xc9n2   top b9n  cap_cmim w=17.5u l=17.5u
+xc9n3   top b9n  cap_cmim w=17.5u l=17.5u
+xc8n0   top b8n  cap_cmim w=17.5u l=17.5u
+xc8n1   top b8n  cap_cmim w=17.5u l=17.5u
+xclon0  top bln  cap_cmim w=17.5u l=17.5u
+xclon1  top bln  cap_cmim w=17.5u l=17.5u
+
+.save v(cm) v(trk) v(bit) v(vdrv) v(b9p) v(gin_hi) v(ginb_hi) v(gin_lo) v(ginb_lo) v(gcm_lo)
++ v(g_p) v(g_n) i(vvddh)
 .options method=gear reltol=1e-4
 .tran 20p 700n
 
 *-------------------------------------------------------------------------------
-* delay, request at vdd/2 to switch gate at vddh/2
+* Delay, request at vdd/2 to switch gate at vddh/2
 *-------------------------------------------------------------------------------
-.meas tran d_cm_on   trig v(cm)  val={vdd/2} rise=1 targ v(g_cm)   val={vddh/2} rise=1
-.meas tran d_n_on1   trig v(cm)  val={vdd/2} fall=1 targ v(g_n)    val={vddh/2} rise=1
-.meas tran d_in_on   trig v(trk) val={vdd/2} rise=1 targ v(g_in)   val={vddh/2} rise=1
-.meas tran d_inb_on  trig v(trk) val={vdd/2} rise=1 targ v(g_in_b) val={vddh/2} fall=1
-.meas tran d_p_on1   trig v(trk) val={vdd/2} fall=1 targ v(g_p)    val={vddh/2} rise=1
-.meas tran d_n_on2   trig v(bit) val={vdd/2} fall=1 targ v(g_n)    val={vddh/2} rise=2
-.meas tran d_p_on2   trig v(bit) val={vdd/2} rise=2 targ v(g_p)    val={vddh/2} rise=2
-.meas tran delay_ns  param='max(max(max(d_cm_on, d_n_on1), max(d_in_on, d_inb_on)), max(max(d_p_on1, d_n_on2), d_p_on2))*1e9'
+.meas tran d_cm_on   trig v(trk) val={vdd/2} rise=1 targ v(gcm_lo)  val={vddh/2} rise=1
+.meas tran d_hi_on1  trig v(trk) val={vdd/2} rise=1 targ v(gin_hi)  val={vddh/2} rise=1
+.meas tran d_n_on1   trig v(trk) val={vdd/2} fall=1 targ v(g_n)     val={vddh/2} rise=1
+.meas tran d_hi_on2  trig v(trk) val={vdd/2} rise=2 targ v(gin_hi)  val={vddh/2} rise=2
+.meas tran d_hib_on  trig v(trk) val={vdd/2} rise=2 targ v(ginb_hi) val={vddh/2} fall=2
+.meas tran d_lo_on   trig v(trk) val={vdd/2} rise=2 targ v(gin_lo)  val={vddh/2} rise=1
+.meas tran d_lob_on  trig v(trk) val={vdd/2} rise=2 targ v(ginb_lo) val={vddh/2} fall=1
+.meas tran d_p_on1   trig v(trk) val={vdd/2} fall=2 targ v(g_p)     val={vddh/2} rise=1
+.meas tran d_n_on2   trig v(bit) val={vdd/2} fall=1 targ v(g_n)     val={vddh/2} rise=2
+.meas tran d_p_on2   trig v(bit) val={vdd/2} rise=2 targ v(g_p)     val={vddh/2} rise=2
+.meas tran delay_ns  param='max(max(max(d_cm_on, d_hi_on1), max(d_n_on1, d_hi_on2)), max(max(max(d_hib_on, d_lo_on), max(d_lob_on, d_p_on1)), max(d_n_on2, d_p_on2)))*1e9'
 
 *-------------------------------------------------------------------------------
-* non-overlap at the switch gates
+* Non-overlap at the switch gates
 *-------------------------------------------------------------------------------
 * An nmos gate counts as on from 0.4 V, below the 0.48 V threshold of the hv
-* nmos at fast_hot with its source at 0 V. The transmission-gate pmos counts
-* as on below 1.0 V, which is 0.6 V below the highest input, well inside its
+* nmos at fast_hot with its source at 0 V. A transmission-gate pmos counts as
+* on below 1.0 V, which is 0.6 V below the highest input, well inside its
 * back-biased threshold of about 1.16 V.
-.meas tran t_n_off1   when v(g_n)=0.4    fall=1
-.meas tran t_cm_on    when v(g_cm)=0.4   rise=1
-.meas tran gap_n_cm   param='t_cm_on - t_n_off1'
-.meas tran t_cm_off   when v(g_cm)=0.4   fall=1
-.meas tran t_n_on1    when v(g_n)=0.4    rise=1
-.meas tran gap_cm_n   param='t_n_on1 - t_cm_off'
-.meas tran t_n_off2   when v(g_n)=0.4    fall=2
-.meas tran t_in_on    when v(g_in)=0.4   rise=1
-.meas tran t_inb_on   when v(g_in_b)=1.0 fall=1
-.meas tran gap_n_in   param='min(t_in_on, t_inb_on) - t_n_off2'
-.meas tran t_in_off   when v(g_in)=0.4   fall=1
-.meas tran t_inb_off  when v(g_in_b)=1.0 rise=1
-.meas tran t_p_on1    when v(g_p)=0.4    rise=1
-.meas tran gap_in_p   param='t_p_on1 - max(t_in_off, t_inb_off)'
-.meas tran t_p_off1   when v(g_p)=0.4    fall=1
-.meas tran t_n_on2    when v(g_n)=0.4    rise=2
+.meas tran t_n_off1   when v(g_n)=0.4      fall=1
+.meas tran t_cm_on    when v(gcm_lo)=0.4   rise=1
+.meas tran t_hi_on1   when v(gin_hi)=0.4   rise=1
+.meas tran t_hib_on1  when v(ginb_hi)=1.0  fall=1
+.meas tran gap_n_track1 param='min(min(t_cm_on, t_hi_on1), t_hib_on1) - t_n_off1'
+.meas tran t_cm_off   when v(gcm_lo)=0.4   fall=1
+.meas tran t_hi_off1  when v(gin_hi)=0.4   fall=1
+.meas tran t_hib_off1 when v(ginb_hi)=1.0  rise=1
+.meas tran t_n_on1    when v(g_n)=0.4      rise=1
+.meas tran gap_track_n1 param='t_n_on1 - max(max(t_cm_off, t_hi_off1), t_hib_off1)'
+.meas tran t_n_off2   when v(g_n)=0.4      fall=2
+.meas tran t_hi_on2   when v(gin_hi)=0.4   rise=2
+.meas tran t_hib_on2  when v(ginb_hi)=1.0  fall=2
+.meas tran t_lo_on    when v(gin_lo)=0.4   rise=1
+.meas tran t_lob_on   when v(ginb_lo)=1.0  fall=1
+.meas tran gap_n_track2 param='min(min(t_hi_on2, t_hib_on2), min(t_lo_on, t_lob_on)) - t_n_off2'
+.meas tran t_hi_off2  when v(gin_hi)=0.4   fall=2
+.meas tran t_hib_off2 when v(ginb_hi)=1.0  rise=2
+.meas tran t_lo_off   when v(gin_lo)=0.4   fall=1
+.meas tran t_lob_off  when v(ginb_lo)=1.0  rise=1
+.meas tran t_p_on1    when v(g_p)=0.4      rise=1
+.meas tran gap_track_p param='t_p_on1 - max(max(t_hi_off2, t_hib_off2), max(t_lo_off, t_lob_off))'
+.meas tran t_p_off1   when v(g_p)=0.4      fall=1
+.meas tran t_n_on2    when v(g_n)=0.4      rise=2
 .meas tran gap_p_n    param='t_n_on2 - t_p_off1'
-.meas tran t_n_off3   when v(g_n)=0.4    fall=3
-.meas tran t_p_on2    when v(g_p)=0.4    rise=2
+.meas tran t_n_off3   when v(g_n)=0.4      fall=3
+.meas tran t_p_on2    when v(g_p)=0.4      rise=2
 .meas tran gap_n_p    param='t_p_on2 - t_n_off3'
-.meas tran nonoverlap_ns param='min(min(min(gap_n_cm, gap_cm_n), min(gap_n_in, gap_in_p)), min(gap_p_n, gap_n_p))*1e9'
+.meas tran nonoverlap_ns param='min(min(min(gap_n_track1, gap_track_n1), min(gap_n_track2, gap_track_p)), min(gap_p_n, gap_n_p))*1e9'
 
 *-------------------------------------------------------------------------------
-* tracking, 60 ns after the request
+* Tracking, 60 ns after the request
 *-------------------------------------------------------------------------------
-.meas tran v_track    find v(bot)   at=130n
-.meas tran v_track_r  find v(bot_r) at=130n
-.meas tran tracking_error_lsb param='max(abs(v_track - vin), abs(v_track_r - vin))/lsb'
+.meas tran v_track    find v(b9p)   at=130n
+.meas tran tracking_error_lsb param='abs(v_track - vin)/lsb'
 
 *-------------------------------------------------------------------------------
-* settling after the VREFN to VREFP step, 0.1 LSB = 0.23 mV
+* Settling after the VREFN to VREFP step, 0.1 LSB = 0.23 mV
 *-------------------------------------------------------------------------------
-.meas tran v_final    find v(bot) at=415n
+.meas tran v_final    find v(b9p) at=415n
 .meas tran t_gate     when v(g_p)={vddh/2} rise=2
 .meas tran t_request  when v(bit)={vdd/2} rise=2
 * No static current flows into the group, so the plate settles onto VREFP
 * itself and the band is taken around the source value. final_error_uv shows
 * how far the plate ends from it.
-.meas tran t_settle   when v(bot)={vref_p-band} cross=last from=360n to=415n
+.meas tran t_settle   when v(b9p)={vref_p-band} cross=last from=360n to=415n
 .meas tran settle_ns  param='(t_settle - t_gate)*1e9'
 .meas tran request_to_settle_ns param='(t_settle - t_request)*1e9'
 .meas tran final_error_uv param='(v_final - vref_p)*1e6'
 
 *-------------------------------------------------------------------------------
-* hold in power-down
+* Hold in power-down
 *-------------------------------------------------------------------------------
-.meas tran h_vdrv  find v(vdrv)   at=610n
-.meas tran h_p     find v(g_p)    at=610n
-.meas tran h_pb    find v(g_p_b)  at=610n
-.meas tran h_in    find v(g_in)   at=610n
-.meas tran h_inb   find v(g_in_b) at=610n
-.meas tran h_cm    find v(g_cm)   at=610n
-.meas tran h_n     find v(g_n)    at=610n
-.meas tran h_bot   find v(bot)    at=610n
-.meas tran hold_ok param='(h_vdrv < 0.1)*(h_p > 0.9*vddh)*(h_pb < 0.1*vddh)*(h_inb > 0.9*vddh)*(h_in < 0.1*vddh)*(h_cm < 0.1*vddh)*(h_n < 0.1*vddh)*(abs(h_bot - v_final) < 1m)'
+.meas tran h_vdrv  find v(vdrv)    at=610n
+.meas tran h_p     find v(g_p)     at=610n
+.meas tran h_hi    find v(gin_hi)  at=610n
+.meas tran h_hib   find v(ginb_hi) at=610n
+.meas tran h_lo    find v(gin_lo)  at=610n
+.meas tran h_cm    find v(gcm_lo)  at=610n
+.meas tran h_n     find v(g_n)     at=610n
+.meas tran h_bot   find v(b9p)     at=610n
+.meas tran hold_ok param='(h_vdrv < 0.1)*(h_p > 0.9*vddh)*(h_hib > 0.9*vddh)*(h_hi < 0.1*vddh)*(h_lo < 0.1*vddh)*(h_cm < 0.1*vddh)*(h_n < 0.1*vddh)*(abs(h_bot - v_final) < 1m)'
 .meas tran i_pd    avg i(vvddh) from=550n to=610n
 .meas tran pd_vddh_na param='-i_pd*1e9'
 
 *-------------------------------------------------------------------------------
-* wake-up restores the same state
+* Wake-up restores the same state
 *-------------------------------------------------------------------------------
 .meas tran w_p     find v(g_p)    at=690n
 .meas tran w_n     find v(g_n)    at=690n

@@ -54,12 +54,6 @@ foreach part $parts {
     set minus [step_pwl $minus]
     set level [step_pwl $level]
     converter::deck $name "dc_set: [join $part]" [subst -nocommands {
-* Trapezoidal integration at reltol 1e-3 keeps the whole converter within the
-* run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB.
-* The 1 Tohm shunt on every node gives the operating point a path through
-* the unpowered driver nodes, which KLU finds singular at fast_hot.
-.option method=trap reltol=1e-3 rshunt=1e12
-
 vinp_s  vinp_s  0 $plus
 vinn_s  vinn_s  0 $minus
 vrange  range_s 0 $level

@@ -20,10 +20,33 @@ set groups {
 }
 set upperGroups {9 8}
 
+# Wire load estimates of the routes between blocks, Metal2 at about 0.1 fF/um
+# with its neighbours. The two arrays sit side by side with the comparator
+# between them, each about 80 um square with its switch column on one edge.
+set wireLoads {
+    gate   25f   "a group's gate net, shifter out to both switch columns, 250 um"
+    phase  60f   "a phase line along both switch columns, 600 um"
+    ref_en 40f   "the reference enable along eleven decoders, 400 um"
+    top_on 20f   "sw_top gate beside the comparator, 200 um"
+    cmp    20f   "comparator clock and output, 200 um each"
+    vcmb   100f  "VCMB from the buffer to sw_top and both sw_cm columns"
+    vref   150f  "VREFP and VREFN along both switch columns"
+}
+
 set path [lindex $argv 0]
 if {$path eq ""} { set path spice/sar_core.spice }
 set out [open $path w]
 proc line {args} { global out; puts $out [join $args " "] }
+proc wire {net class} {
+    global wireLoads
+    foreach {name load basis} $wireLoads {
+        if {$name eq $class} {
+            line "xcw_$net $net vss cparasitic c=$load"
+            return
+        }
+    }
+    error "no wire load for class $class"
+}
 
 set dacBits {9 8 7 6 5 4 3 2 1 0}
 set codeP [lmap bit $dacBits {string cat dp $bit}]
@@ -49,70 +72,66 @@ line ""
 line "* sw_top and its drive: sample and its complement on the driver supply"
 line "xsample_inv sample_b sample vdrv vss sg13g2_inv_1"
 line "xsample_buf sample_d sample vdrv vss sg13g2_buf_1"
-line "xsample_ls sample_d sample_b top_on top_off guard vddh vss ls_hv"
+line "xsample_ls sample_d sample_b top_on guard vddh vss ls_hv"
 line "xtop top_p top_n vcmb top_on vss sw_top"
 
 line ""
-line "* tracking and range-select fan-out on the driver supply"
-line "* trk_lo and cm_lo reach ten decoders and trk_hi two. Drive strengths in"
-line "* that ratio make the upper and lower groups leave tracking together, because"
-line "* a lag of the lower groups lets the MSB pull a top plate below ground."
-line "xtrk_hi_buf trk_hi_d trk_hi vdrv vss sg13g2_buf_2"
-line "xtrk_lo_buf trk_lo_d trk_lo vdrv vss sg13g2_buf_8"
-line "xcm_lo_buf  cm_lo_d  cm_lo  vdrv vss sg13g2_buf_8"
+line "* tracking phase lines and reference enable"
+line "xphase trk_hi trk_lo cm_lo ref_en gin_hi ginb_hi gin_lo ginb_lo gcm_lo guard vdrv vddh vss phase_drive"
 
 line ""
-line "* wire load estimates on the shared nets, removed when drawn"
-line "xcw_vcmb vcmb vss cparasitic c=100f"
-line "xcw_vrefp vrefp vss cparasitic c=150f"
-line "xcw_vrefn vrefn vss cparasitic c=150f"
+line "*-------------------------------------------------------------------------------"
+line "* Wire load estimates"
+line "*-------------------------------------------------------------------------------"
+foreach {class load basis} $wireLoads {
+    line "* $class, $load: $basis"
+}
+foreach net {gin_hi ginb_hi gin_lo ginb_lo gcm_lo} { wire $net phase }
+wire ref_en ref_en
+wire top_on top_on
+wire cmp_clk cmp
+wire cmp cmp
+wire vcmb vcmb
+wire vrefp vref
+wire vrefn vref
 
 line ""
 line "*-------------------------------------------------------------------------------"
 line "* Arrays"
 line "*-------------------------------------------------------------------------------"
-line "* One decoder and one set of level shifters serve a group of both arrays."
+line "* One decoder and one pair of level shifters serve a group of both arrays."
 line "* The N array takes the complement by swapping its VREFP and VREFN gates, so"
 line "* its bottom plates switch on exactly the same edges as those of the P array."
+line "* The dummies share a decoder on dum_n with the swap on the P side, so the P"
+line "* dummy goes to VREFN and the N dummy to VREFP during the trials."
 line "xdac_p top_p [join [lmap bit $dacBits {string cat bp $bit}]] bpd vss cdac"
 line "xdac_n top_n [join [lmap bit $dacBits {string cat bn $bit}]] bnd vss cdac"
 
-# The dummies are the exception: P goes to VREFN and N to VREFP during the
-# trials, each from its own decoder.
 foreach {group sizes} $groups {
     set upper [expr {$group in $upperGroups}]
-    set tracking [expr {$upper ? "trk_hi_d" : "trk_lo_d"}]
-    set common [expr {$upper ? "vss" : "cm_lo_d"}]
-    if {$group eq "d"} {
-        set drivers {pd vss {p} nd dum_n {n}}
-    } else {
-        set drivers [list $group dp$group {p n}]
-    }
-    foreach {tag bit sides} $drivers {
-        line ""
-        line "* group $tag"
-        line "xbbm_$tag $tracking $common $bit in_on_$tag in_off_$tag cm_on_$tag cm_off_$tag\
-p_on_$tag p_off_$tag n_on_$tag n_off_$tag vdrv vss bbm"
-        line "xls_in_$tag in_on_$tag in_off_$tag gin_$tag ginb_$tag guard vddh vss ls_hv"
-        line "xls_p_$tag p_on_$tag p_off_$tag gp_$tag gpb_$tag guard vddh vss ls_hv"
-        line "xls_n_$tag n_on_$tag n_off_$tag gn_$tag gnb_$tag guard vddh vss ls_hv"
-        if {!$upper} {
-            line "xls_cm_$tag cm_on_$tag cm_off_$tag gcm_$tag gcmb_$tag guard vddh vss ls_hv"
-        }
-        foreach side $sides {
-            set node b$side$group
-            set input [expr {$side eq "p" ? "vinp" : "vinn"}]
-            set toRefp [expr {$side eq "p" || $group eq "d" ? "gp_$tag" : "gn_$tag"}]
-            set toRefn [expr {$side eq "p" || $group eq "d" ? "gn_$tag" : "gp_$tag"}]
-            set copy 0
-            foreach size $sizes {
-                line "xin_$side${group}_$copy $node $input gin_$tag ginb_$tag vddh vss sw_in_$size"
-                line "xref_$side${group}_$copy $node vrefp vrefn $toRefp $toRefn vss sw_ref_$size"
-                if {!$upper} {
-                    line "xcm_$side${group}_$copy $node vcmb gcm_$tag vss sw_cm_$size"
-                }
-                incr copy
+    set bit [expr {$group eq "d" ? "dum_n" : "dp$group"}]
+    set swapped [expr {$group eq "d" ? "p" : "n"}]
+    set lineIn  [expr {$upper ? "gin_hi ginb_hi" : "gin_lo ginb_lo"}]
+
+    line ""
+    line "* group $group"
+    line "xbbm_$group ref_en $bit p_on_$group p_off_$group n_on_$group n_off_$group vdrv vss bbm"
+    line "xls_p_$group p_on_$group p_off_$group gp_$group guard vddh vss ls_hv"
+    line "xls_n_$group n_on_$group n_off_$group gn_$group guard vddh vss ls_hv"
+    wire gp_$group gate
+    wire gn_$group gate
+    foreach side {p n} {
+        set node b$side$group
+        set input [expr {$side eq "p" ? "vinp" : "vinn"}]
+        set gates [expr {$side eq $swapped ? "gn_$group gp_$group" : "gp_$group gn_$group"}]
+        set copy 0
+        foreach size $sizes {
+            line "xin_$side${group}_$copy $node $input $lineIn vddh vss sw_in_$size"
+            line "xref_$side${group}_$copy $node vrefp vrefn $gates vss sw_ref_$size"
+            if {!$upper} {
+                line "xcm_$side${group}_$copy $node vcmb gcm_lo vss sw_cm_$size"
             }
+            incr copy
         }
     }
 }

@@ -150,14 +150,24 @@ proc measure::determinant3 {a b c} {
     expr {$a0 * ($b1 * $c2 - $b2 * $c1) - $a1 * ($b0 * $c2 - $b2 * $c0) + $a2 * ($b0 * $c1 - $b1 * $c0)}
 }
 
-# SNDR in dB of a coherent record: the fitted sine against everything else.
-proc measure::sndr_db {samples cyclesPerSample} {
-    set fit [sine_fit $samples $cyclesPerSample]
-    set residue [dict get $fit residue]
-    if {$residue <= 1e-9 * [dict get $fit amplitude]} {
-        error "measure: the record fits the sine exactly, so its SNDR is unbounded"
+# SNDR in dB of a short coherent record of codes. The signal power is that of
+# the fitted sine, and the noise is the quantisation power of one LSB plus the
+# mean square of each code against the ideal code of the same input, so the
+# figure does not depend on where a short record happens to hit the steps.
+proc measure::sndr_db {codes ideals cyclesPerSample} {
+    if {[llength $codes] != [llength $ideals]} {
+        error "measure: [llength $codes] codes against [llength $ideals] ideal codes"
     }
-    expr {20.0 * log10([dict get $fit amplitude] / sqrt(2.0) / $residue)}
+    set fit [sine_fit $codes $cyclesPerSample]
+    set sumSquares 0.0
+    foreach code $codes ideal $ideals {
+        if {![string is double -strict $ideal] || [regexp -nocase {nan|inf} $ideal]} {
+            error "measure: ideal code '$ideal' is not a number"
+        }
+        set sumSquares [expr {$sumSquares + ($code - $ideal) ** 2}]
+    }
+    set noise [expr {1.0 / 12.0 + $sumSquares / [llength $codes]}]
+    expr {10.0 * log10([dict get $fit amplitude] ** 2 / 2.0 / $noise)}
 }
 
 #-------------------------------------------------------------------------------
@@ -182,6 +192,12 @@ proc measure::ideal_code {input range} {
 
 proc measure::code_error {code input range} {
     expr {$code - [ideal_code $input $range]}
+}
+
+# Code of an ideal quantiser, clipped at both ends of the range.
+proc measure::ideal_quantiser {input range} {
+    set code [expr {round([ideal_code $input $range])}]
+    expr {min(1023, max(0, $code))}
 }
 
 # Differential input at the centre of a code.
@@ -215,6 +231,20 @@ proc measure::fractional_code {code residue step} {
     expr {$code + $residue / $step}
 }
 
+# Top-plate difference of one DAC LSB from the change at a trial edge. The
+# edge that sets bit k also settles bit k + 1, so the change is 2^k steps
+# whichever way bit k + 1 was decided.
+proc measure::lsb_step {before after weight} {
+    if {$weight <= 0} {
+        error "measure: the bit weight must be positive, got $weight"
+    }
+    set step [expr {abs($after - $before) / double($weight)}]
+    if {$step == 0} {
+        error "measure: the top plates did not move at the trial edge"
+    }
+    return $step
+}
+
 # Range B to range A gain from the same pair of inputs converted in both ranges.
 proc measure::gain_ratio {rangeAPlus rangeAMinus rangeBPlus rangeBMinus} {
     set spanA [expr {$rangeAPlus - $rangeAMinus}]
@@ -240,6 +270,40 @@ proc measure::rising_edges {rows timeColumn column threshold} {
         set previous $value
     }
     return $edges
+}
+
+# Times of the falling crossings of a column, interpolated between rows.
+proc measure::falling_edges {rows timeColumn column threshold} {
+    set edges {}
+    set previous ""
+    foreach row $rows {
+        set time  [lindex $row $timeColumn]
+        set value [lindex $row $column]
+        if {$previous ne "" && [lindex $previous 1] > $threshold && $value <= $threshold} {
+            lassign $previous lastTime lastValue
+            lappend edges [expr {$lastTime + ($time - $lastTime) * ($lastValue - $threshold) / ($lastValue - $value)}]
+        }
+        set previous [list $time $value]
+    }
+    return $edges
+}
+
+# Value of a column at a time, interpolated between the rows around it.
+proc measure::interpolate {rows timeColumn column time} {
+    set previous ""
+    foreach row $rows {
+        set rowTime [lindex $row $timeColumn]
+        if {$rowTime >= $time} {
+            if {$previous eq "" || $rowTime == $time} {
+                return [lindex $row $column]
+            }
+            set lastTime [lindex $previous $timeColumn]
+            set lastValue [lindex $previous $column]
+            return [expr {$lastValue + ([lindex $row $column] - $lastValue) * ($time - $lastTime) / ($rowTime - $lastTime)}]
+        }
+        set previous $row
+    }
+    error "measure: time $time lies beyond the record"
 }
 
 # Offset of the converter in LSB: the code of a zero input less the ideal

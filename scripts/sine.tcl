@@ -38,12 +38,6 @@ for {set part 0} {$part < $parts} {incr part} {
     set first [expr {$part * $perPart}]
     set last  [expr {$first + $perPart - 1}]
     converter::deck $name "sine: samples $first to $last of $samples at $cycles/$samples of the sample rate" [subst -nocommands {
-* Trapezoidal integration at reltol 1e-3 keeps the whole converter within the
-* run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB.
-* The record runs at typical only, where the operating point needs no node
-* shunts, and with them one run stopped on "timestep too small" at 2.23 us.
-.option method=trap reltol=1e-3
-
 vinp_s  vinp_s  0 sin(0.8  $amplitude $frequency 0 0 $phase)
 vinn_s  vinn_s  0 sin(0.8 -$amplitude $frequency 0 0 $phase)
 vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)
@@ -54,9 +48,10 @@ vpd     pd_s    0 0
 .tran 5n $tstop
 .control
 save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(drdy)
-+ i(vvdda) i(vvddh) i(vvrefp) i(vvcm)
++ v(xcore.top_on) v(vinp) v(vinn) i(vvdda) i(vvddh) i(vvrefp) i(vvcm)
 run
 wrdata ${name}_codes.txt v(drdy) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+wrdata ${name}_inputs.txt v(xcore.top_on) v(vinp) v(vinn)
 meas tran ivdda  avg i(vvdda)  from=$start to=$stop
 meas tran ivddh  avg i(vvddh)  from=$start to=$stop
 meas tran ivrefp avg i(vvrefp) from=$start to=$stop
@@ -92,7 +87,22 @@ set logs [converter::run $names logic_power]
 # Figures
 #-------------------------------------------------------------------------------
 
+# The ideal code of each sample is that of the differential input at the
+# macro's pins when sw_top opens. The pins lie after the 1 kOhm sources, so
+# their linear lag does not count as converter error.
+proc ideal_codes {name} {
+    global env
+    set rows [measure::read_table [file join $env(SIGNOFF_DIR) ${name}_inputs.txt] 6]
+    set ideals {}
+    foreach instant [measure::falling_edges $rows 0 1 [expr {$env(SIGNOFF_VDDH) / 2.0}]] {
+        set input [expr {[measure::interpolate $rows 0 3 $instant] - [measure::interpolate $rows 0 5 $instant]}]
+        lappend ideals [measure::ideal_quantiser $input A]
+    }
+    return $ideals
+}
+
 set codes {}
+set ideals {}
 set cpu 0.0
 foreach rail {vdda vddh vrefp vcm} {
     set power($rail) 0.0
@@ -103,14 +113,19 @@ for {set part 0} {$part < $parts} {incr part} {
     if {[llength $partCodes] != $perPart} {
         error "sine: run $name gave [llength $partCodes] codes, expected $perPart"
     }
+    set partIdeals [ideal_codes $name]
+    if {[llength $partIdeals] != $perPart} {
+        error "sine: run $name sampled [llength $partIdeals] times, expected $perPart"
+    }
     lappend codes {*}$partCodes
+    lappend ideals {*}$partIdeals
     foreach rail {vdda vddh vrefp vcm} {
         set power($rail) [expr {$power($rail) + [converter::figure [dict get $logs $name] ${rail}_uw] / $parts}]
     }
     set cpu [expr {$cpu + [converter::cpu_seconds $name]}]
 }
 
-set sndr [measure::sndr_db $codes [expr {double($cycles) / $samples}]]
+set sndr [measure::sndr_db $codes $ideals [expr {double($cycles) / $samples}]]
 set vddd [converter::figure [dict get $logs logic_power] vddd_uw]
 set total $vddd
 foreach rail {vdda vddh vrefp vcm} {
@@ -118,6 +133,7 @@ foreach rail {vdda vddh vrefp vcm} {
 }
 
 puts "codes: $codes"
+puts "ideal codes: $ideals"
 puts [format "sndr_db = %.2f" $sndr]
 foreach rail {vdda vddh vrefp vcm} {
     puts [format "%s_uw = %.2f" $rail $power($rail)]

@@ -19,6 +19,10 @@ test cpu-known {user and system time of the child are added} -body {
     format %.2f [converter::cpu_seconds times_ok]
 } -result {127.48}
 
+test cpu-rerun {a stopped first attempt adds its CPU time} -body {
+    format %.2f [converter::cpu_seconds times_rerun]
+} -result {137.48}
+
 test cpu-garbled {a field without minutes and seconds fails} -body {
     converter::cpu_seconds times_garbled
 } -returnCodes error -match glob -result {*unreadable CPU time*}

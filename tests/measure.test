@@ -35,24 +35,59 @@ test fit-sign {a negative phase keeps its sign} -body {
     format %.4f [dict get $fit phase]
 } -result {-0.7000}
 
-test sndr-known {alternating noise of known rms sets the SNDR} -body {
-    # 1 LSB rms of alternating noise at 7/16 is nearly orthogonal to the sine,
-    # so the SNDR is close to 20 log10(480 / sqrt 2) = 50.61 dB.
-    set samples [record 480.0 [expr {7.0 / 16}] 512.0 0.0 16 {1.0 -1.0}]
-    set sndr [measure::sndr_db $samples [expr {7.0 / 16}]]
-    expr {abs($sndr - 50.61) < 0.3}
-} -result 1
+# A -0.5 dBFS sine of 483.3 LSB amplitude at 7/16 of the sample rate
+proc ideal_record {phase} {
+    set codes {}
+    foreach value [record 483.3 [expr {7.0 / 16}] 511.5 $phase 16] {
+        lappend codes [expr {min(1023, max(0, round($value)))}]
+    }
+    return $codes
+}
 
-test sndr-half-amplitude {halving the signal costs 6 dB} -body {
-    set noise {0.3 -0.1 0.4 -0.5 0.2 -0.3 0.1 -0.2}
-    set full [measure::sndr_db [record 400.0 0.4375 512 0 16 $noise] 0.4375]
-    set half [measure::sndr_db [record 200.0 0.4375 512 0 16 $noise] 0.4375]
-    format %.1f [expr {$full - $half}]
-} -result 6.0
+test sndr-ideal {an ideal quantiser reads 61.5 dB whatever the record phase} -body {
+    set out {}
+    foreach phase {0.0 0.37 1.1} {
+        set codes [ideal_record $phase]
+        lappend out [expr {abs([measure::sndr_db $codes $codes [expr {7.0 / 16}]] - 61.46) < 0.03}]
+    }
+    return $out
+} -result {1 1 1}
 
-test sndr-exact {an exact sine has no residue and is refused} -body {
-    measure::sndr_db [record 100.0 0.4375 0 0 16] 0.4375
-} -returnCodes error -match glob -result {*unbounded*}
+test sndr-known-error {one LSB of alternating code error gives 50.32 dB} -body {
+    # 10 log10(483.3^2 / 2 / (1/12 + 1)); the alternating error is orthogonal
+    # to the sine at 7/16, so the fitted amplitude stays 483.3 within rounding.
+    set ideals [ideal_record 0.37]
+    set codes {}
+    foreach ideal $ideals sign {1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1} {
+        lappend codes [expr {$ideal + $sign}]
+    }
+    format %.1f [measure::sndr_db $codes $ideals [expr {7.0 / 16}]]
+} -result 50.3
+
+test sndr-two-lsb {two LSB of error cost 5.8 dB more than one} -body {
+    set ideals [ideal_record 0.37]
+    set one {}
+    set two {}
+    foreach ideal $ideals sign {1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1} {
+        lappend one [expr {$ideal + $sign}]
+        lappend two [expr {$ideal + 2 * $sign}]
+    }
+    format %.1f [expr {[measure::sndr_db $one $ideals 0.4375] - [measure::sndr_db $two $ideals 0.4375]}]
+} -result 5.8
+
+test sndr-length {codes and ideal codes of different length fail} -body {
+    measure::sndr_db [ideal_record 0.0] [lrange [ideal_record 0.0] 1 end] 0.4375
+} -returnCodes error -match glob -result {*ideal codes*}
+
+test sndr-garbled {an ideal code that is not a number fails} -body {
+    set ideals [lreplace [ideal_record 0.0] 3 3 nan]
+    measure::sndr_db [ideal_record 0.0] $ideals 0.4375
+} -returnCodes error -match glob -result {*not a number*}
+
+test quantiser-clip {the ideal quantiser rounds and clips at both ends} -body {
+    list [measure::ideal_quantiser 0.0 A] [measure::ideal_quantiser [measure::code_centre 700 A] A] \
+        [measure::ideal_quantiser 1.5 A] [measure::ideal_quantiser -1.5 A] [measure::ideal_quantiser 0.0012 A]
+} -result {512 700 1023 0 512}
 
 test fit-garbled {a non-numeric sample fails} -body {
     measure::sine_fit {1 2 x 4 5 6} 0.25
@@ -113,6 +148,33 @@ test gain-flat {a range A that reads the same at both inputs fails} -body {
     measure::gain_ratio 500 500 400 300
 } -returnCodes error -match glob -result {*same*}
 
+test gain-charge-balance {residues read against the LSB step give 768/1025} -body {
+    # Range A samples on 1025 units and range B on 768, so plus and minus
+    # 0.9 V land 768.75 and 576 DAC codes apart. Each conversion is split
+    # into its code and a residue in volts at the top plates.
+    set step 2.3e-3
+    set values {}
+    foreach {units input} {1025 0.9 1025 -0.9 768 0.9 768 -0.9} {
+        set exact [expr {511.5 + $input / (2.4 / 1024) * $units / 1024.0}]
+        set code [expr {int(floor($exact))}]
+        set residue [expr {($exact - $code) * $step}]
+        lappend values [measure::fractional_code $code $residue $step]
+    }
+    format %.5f [measure::gain_ratio {*}$values]
+} -result 0.74927
+
+test lsb-step {the change at a trial edge over the bit weight, either way} -body {
+    list [format %.4e [measure::lsb_step 0.010 0.304 128]] [format %.4e [measure::lsb_step 0.304 0.010 128]]
+} -result {2.2969e-03 2.2969e-03}
+
+test lsb-step-flat {top plates that do not move fail} -body {
+    measure::lsb_step 0.2 0.2 128
+} -returnCodes error -match glob -result {*did not move*}
+
+test lsb-step-weight {a weight that is not positive fails} -body {
+    measure::lsb_step 0.1 0.2 0
+} -returnCodes error -match glob -result {*positive*}
+
 test fractional {the residue adds a signed fraction of a code} -body {
     list [measure::fractional_code 512 0.001 0.002] [measure::fractional_code 512 -0.001 0.002]
 } -result {512.5 511.5}
@@ -120,6 +182,24 @@ test fractional {the residue adds a signed fraction of a code} -body {
 test fractional-step {a step that is not positive fails} -body {
     measure::fractional_code 512 0.001 -0.002
 } -returnCodes error -match glob -result {*positive*}
+
+test falling-edges {falling crossings are interpolated between rows} -body {
+    set rows {{0 3.0} {1 3.0} {2 1.0} {3 1.0} {4 3.0} {5 0.0}}
+    measure::falling_edges $rows 0 1 1.5
+} -result {1.75 4.5}
+
+test falling-edges-rising {a rising crossing is not a falling one} -body {
+    measure::falling_edges {{0 0.0} {1 3.0}} 0 1 1.5
+} -result {}
+
+test interpolate-known {a value between two rows is interpolated} -body {
+    set rows {{0 1.0} {2 3.0} {4 -1.0}}
+    list [measure::interpolate $rows 0 1 1.0] [measure::interpolate $rows 0 1 3.0] [measure::interpolate $rows 0 1 2]
+} -result {2.0 1.0 3.0}
+
+test interpolate-beyond {a time past the record fails} -body {
+    measure::interpolate {{0 1.0} {2 3.0}} 0 1 2.5
+} -returnCodes error -match glob -result {*beyond*}
 
 #-------------------------------------------------------------------------------
 # Code read-back

@@ -1,0 +1,44 @@
+#!/usr/bin/env tclsh
+#-------------------------------------------------------------------------------
+# offset.tcl   untrimmed offset of a zero input in both ranges
+#-------------------------------------------------------------------------------
+
+set here [file dirname [info script]]
+source [file join $here measure.tcl]
+source [file join $here converter.tcl]
+
+set vectors [converter::record_vectors]
+
+converter::setup
+
+# Range A, then range B from 1.64 us, after the first report and before the
+# second tracking phase.
+converter::deck offset "offset: zero input in range A, then in range B" [subst -nocommands {
+vinp_s  vinp_s  0 0.8
+vinn_s  vinn_s  0 0.8
+vrange  range_s 0 pwl(0 0 1.64u 0 1.641u {vdd})
+vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)
+vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
+vpd     pd_s    0 0
+
+.tran 5n 2.68u
+.control
+save $vectors
+run
+wrdata offset_codes.txt $vectors
+.endc
+}]
+
+set logs [converter::run offset]
+
+set records [converter::conversions offset]
+if {[llength $records] != 2} {
+    error "offset: read [llength $records] conversions, expected 2"
+}
+foreach record $records range {a b} {
+    lassign $record code residue
+    puts [format "code_%s = %d" $range $code]
+    puts [format "residue_%s_mv = %.4f" $range [expr {$residue * 1e3}]]
+    puts [format "range_%s_lsb = %.4f" $range [measure::zero_offset $code [string toupper $range]]]
+}
+puts [format "cpu_s_per_us = %.1f" [expr {[converter::cpu_seconds offset] / 2.68}]]

@@ -1,0 +1,87 @@
+*-------------------------------------------------------------------------------
+* phase_drive.spice   tracking phase lines and reference enable
+*-------------------------------------------------------------------------------
+* The tracking phase and the reference enable come out of a cross-coupled
+* NOR pair whose feedback runs through long-channel delays, so each rises
+* only after the other has been low for the delay. The lower-group input
+* and VCMB lines are interlocked the same way, because RANGE may change
+* while the converter tracks during wake-up.
+
+.subckt phase_drive trk_hi trk_lo cm_lo ref_en gin_hi ginb_hi gin_lo ginb_lo gcm_lo guard vdrv vddh vss
+
+*-------------------------------------------------------------------------------
+* Non-overlap, 1.2 V side
+*-------------------------------------------------------------------------------
+* track complement
+xptb      trk_b      trk_hi    vdrv      vdrv  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ad=0.204p  as=0.204p  pd=1.88u    ps=1.88u
+xntb      trk_b      trk_hi    vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+
+* phase = nor(trk_b, ref_late)
+xpph1     sph        trk_b     vdrv      vdrv  sg13_lv_pmos w=1.2u   l=0.13u  ng=1   ad=0.408p  as=0.408p  pd=3.08u    ps=3.08u
+xpph2     phase      ref_late  sph       vdrv  sg13_lv_pmos w=1.2u   l=0.13u  ng=1   ad=0.408p  as=0.408p  pd=3.08u    ps=3.08u
+xnph1     phase      trk_b     vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+xnph2     phase      ref_late  vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+
+* reference enable = nor(trk_hi, phase_late)
+xpre1     sre        trk_hi    vdrv      vdrv  sg13_lv_pmos w=1.2u   l=0.13u  ng=1   ad=0.408p  as=0.408p  pd=3.08u    ps=3.08u
+xpre2     ref_i      phase_late sre      vdrv  sg13_lv_pmos w=1.2u   l=0.13u  ng=1   ad=0.408p  as=0.408p  pd=3.08u    ps=3.08u
+xnre1     ref_i      trk_hi    vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+xnre2     ref_i      phase_late vss      vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+
+* reference enable buffer, eleven decoders and the route
+xprb1     ref_b      ref_i     vdrv      vdrv  sg13_lv_pmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xnrb1     ref_b      ref_i     vss       vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xprb2     ref_en     ref_b     vdrv      vdrv  sg13_lv_pmos w=4u     l=0.13u  ng=2   ad=0.68p   as=0.68p   pd=5.36u    ps=5.36u
+xnrb2     ref_en     ref_b     vss       vss   sg13_lv_nmos w=2u     l=0.13u  ng=1   ad=0.68p   as=0.68p   pd=4.68u    ps=4.68u
+
+* feedback delays, long channel
+xpdr1     ref_d      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.5u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; about 0.6 ns a pair at typical
+xndr1     ref_d      ref_en    vss       vss   sg13_lv_nmos w=0.15u  l=1.5u   ng=1   ad=0.051p  as=0.051p  pd=0.98u    ps=0.98u
+xpdr2     ref_late   ref_d     vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.5u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+xndr2     ref_late   ref_d     vss       vss   sg13_lv_nmos w=0.15u  l=1.5u   ng=1   ad=0.051p  as=0.051p  pd=0.98u    ps=0.98u
+xpdp1     phase_d    phase     vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.5u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+xndp1     phase_d    phase     vss       vss   sg13_lv_nmos w=0.15u  l=1.5u   ng=1   ad=0.051p  as=0.051p  pd=0.98u    ps=0.98u
+xpdp2     phase_late phase_d   vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.5u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+xndp2     phase_late phase_d   vss       vss   sg13_lv_nmos w=0.15u  l=1.5u   ng=1   ad=0.051p  as=0.051p  pd=0.98u    ps=0.98u
+
+*-------------------------------------------------------------------------------
+* Line requests
+*-------------------------------------------------------------------------------
+* upper input line
+xphb      phase_b    phase     vdrv      vdrv  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ad=0.204p  as=0.204p  pd=1.88u    ps=1.88u
+xnhb      phase_b    phase     vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+
+* lower input line, lo_off = nand(phase, trk_lo, cm_off)
+xplo1     lo_off     phase     vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xplo2     lo_off     trk_lo    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xplo3     lo_off     cm_off    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xnlo1     lo_off     cm_off    slo1      vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xnlo2     slo1       trk_lo    slo2      vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xnlo3     slo2       phase     vss       vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xplon     lo_on      lo_off    vdrv      vdrv  sg13_lv_pmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xnlon     lo_on      lo_off    vss       vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+
+* VCMB line, cm_off = nand(phase, cm_lo, lo_off)
+xpcm1     cm_off     phase     vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xpcm2     cm_off     cm_lo     vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xpcm3     cm_off     lo_off    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xncm1     cm_off     lo_off    scm1      vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xncm2     scm1       cm_lo     scm2      vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xncm3     scm2       phase     vss       vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xpcmn     cm_on      cm_off    vdrv      vdrv  sg13_lv_pmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xncmn     cm_on      cm_off    vss       vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+
+*-------------------------------------------------------------------------------
+* VDDH lines
+*-------------------------------------------------------------------------------
+xls_hi    phase      phase_b   gin_hi    guard     vddh      vss       ls_hv
+xls_lo    lo_on      lo_off    gin_lo    guard     vddh      vss       ls_hv
+xls_cm    cm_on      cm_off    gcm_lo    guard     vddh      vss       ls_hv
+
+* pmos lines of the input transmission gates
+xphib     ginb_hi    gin_hi    vddh      vddh  sg13_hv_pmos w=6u     l=0.4u   ng=2   ad=1.53p   as=1.53p   pd=9.02u    ps=9.02u  ; six sw_in_16 pmos gates and the route
+xnhib     ginb_hi    gin_hi    vss       vss   sg13_hv_nmos w=3u     l=0.45u  ng=1   ad=1.02p   as=1.02p   pd=6.68u    ps=6.68u
+xplob     ginb_lo    gin_lo    vddh      vddh  sg13_hv_pmos w=3u     l=0.4u   ng=1   ad=1.02p   as=1.02p   pd=6.68u    ps=6.68u  ; the lower groups' 24 um of pmos gate and the route
+xnlob     ginb_lo    gin_lo    vss       vss   sg13_hv_nmos w=1.5u   l=0.45u  ng=1   ad=0.51p   as=0.51p   pd=3.68u    ps=3.68u
+
+.ends phase_drive
