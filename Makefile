@@ -10,7 +10,7 @@ CORNER         ?= typical
 JOBS           ?= 8
 export TMPDIR  ?= /tmp
 
-.PHONY: all logic conversion check test signoff pending netlists ron long clean
+.PHONY: all logic layout conversion check test signoff pending netlists ron long clean
 
 all: conversion
 
@@ -25,6 +25,17 @@ build/logic/sar_ctrl_syn.spice: logic/sar_ctrl.sv logic/synth.tcl logic/to_spice
 
 logic: build/logic/sar_cosim.vvp build/logic/sar_ctrl_syn.spice
 
+# Drawn cells, one Magic script per family, GDS in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	@for script in layout/sw_in.tcl layout/sw_cm.tcl layout/sw_top.tcl layout/ls_hv.tcl; do \
+	  log=build/layout/$$(basename $$script .tcl).log; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null > $$log 2>&1; \
+	  if grep -q '^Error' $$log; then cat $$log; exit 1; fi; \
+	done
+
 # Generated netlists, rewritten from their scripts
 netlists:
 	tclsh scripts/gen_cdac.tcl spice/cdac.spice
@@ -38,7 +49,7 @@ conversion: logic
 test:
 	tclsh tests/all.tcl
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
