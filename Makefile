@@ -10,7 +10,7 @@ CORNER         ?= typical
 JOBS           ?= 8
 export TMPDIR  ?= /tmp
 
-.PHONY: all logic layout conversion check test signoff pending netlists ron long clean
+.PHONY: all logic conversion check test signoff pending netlists ron long clean
 
 all: conversion
 
@@ -28,6 +28,7 @@ logic: build/logic/sar_cosim.vvp build/logic/sar_ctrl_syn.spice
 # Drawn cells, one Magic script per family, GDS in build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+.PHONY: layout
 layout:
 	mkdir -p build/layout
 	@for script in layout/sw_in.tcl layout/sw_cm.tcl layout/sw_top.tcl layout/ls_hv.tcl; do \

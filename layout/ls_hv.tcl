@@ -4,10 +4,9 @@
 # Each column is one device, or an nmos and a pmos sharing a gate, with the
 # nmos row on the substrate tie and the pmos row in the VDDH well. Gates rise
 # on Metal1 through the channel between the rows, drains reach it on Metal2,
-# and a, ab and x1 run across it on Metal3. When the N array places the cell
-# mirrored about its vertical axis, each single finger exchanges its drain
-# and source sides. The latch is ratioed on current, not on geometry, so that
-# exchange moves nothing.
+# and a, ab and x1 run across it on Metal3. One shifter serves a group of both
+# arrays, so the cell is never mirrored, and its gates run vertical like those
+# of the switches.
 
 source layout/draw.tcl
 

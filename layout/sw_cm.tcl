@@ -24,7 +24,6 @@ foreach {cell w l ng} $sizes {
 
     # Outline
     set finger [expr {$w / $ng}]
-    set reach  [expr {(max($finger - 0.15, 0.2) + 0.09) / 2}]
     set xs     [strips $l $ng]
     set edge   [expr {[lindex $xs end] + 0.6}]
     lassign $gate gate_y0 gate_y1
@@ -34,7 +33,7 @@ foreach {cell w l ng} $sizes {
     port_label on m1 -$edge $gate_y0 $edge $gate_y1
 
     # Drain bus below, source bus above
-    set bot_y0  [expr {-$reach - 0.7}]
+    set bot_y0  [expr {-$finger / 2 - 0.7}]
     set vcmb_y0 [expr {$gate_y1 + 0.3}]
     set bus_x0  [expr {[lindex $xs 0] - 0.1}]
     set bus_x1  [expr {[lindex $xs end] + 0.1}]

@@ -28,8 +28,6 @@ foreach {cell wn ln wp lp ng} $sizes {
     # the VDDH well with its gate bar on top, and the in bus between them.
     set finger_n [expr {$wn / $ng}]
     set finger_p [expr {$wp / $ng}]
-    set reach_n  [expr {(max($finger_n - 0.15, 0.2) + 0.09) / 2}]
-    set reach_p  [expr {(max($finger_p - 0.15, 0.2) + 0.09) / 2}]
     set xs_n     [strips $ln $ng]
     set xs_p     [strips $lp $ng]
     set edge     [expr {max([lindex $xs_n end], [lindex $xs_p end]) + 0.8}]

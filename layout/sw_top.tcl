@@ -10,8 +10,9 @@
 source layout/draw.tcl
 
 # Sizes from spice/sw_top.spice, equal for the three devices
-#   w (um)  l (um)  ng
-lassign {2.0     0.45    2} w l ng
+set w  2.0
+set l  0.45
+set ng 2
 
 set cell sw_top
 set fingers [expr {3 * $ng}]
@@ -21,7 +22,6 @@ place ${cell}_n 0 0
 
 # Outline
 set finger [expr {$w / $ng}]
-set reach  [expr {(max($finger - 0.15, 0.2) + 0.09) / 2}]
 set xs     [strips $l $fingers]
 set edge   [expr {[lindex $xs end] + 0.8}]
 lassign $gate gate_y0 gate_y1
