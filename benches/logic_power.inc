@@ -6,9 +6,11 @@
 
 * supplies
 * The stimulus drivers and the output loads run from vddl, so that VDDD
-* carries the logic alone.
+* carries the logic alone. VDDD is the stiff on-chip grid with its 1 nF of
+* decoupling. With 1 ohm in series instead of 1 mohm, the time step
+* collapsed on vddd whatever the integration method, at 0.16 us to 1.19 us.
 vvddd   vddd_s   0  {vdd}
-rvddd   vddd_s   vddd  1
+rvddd   vddd_s   vddd  1m
 cvddd   vddd     0     1n
 vvddl   vddl_s   0  {vdd}
 rvddl   vddl_s   vddl  1
@@ -87,9 +89,7 @@ xload_data_0    data_0_l     data_0     vddl 0  sg13g2_buf_1
 xload_drdy      drdy_l       drdy       vddl 0  sg13g2_buf_1
 
 .save v(vddd_s) i(vvddd) v(drdy) v(data_0) v(data_1) v(data_2) v(data_3) v(data_4) v(data_5) v(data_6) v(data_7) v(data_8) v(data_9)
-* The logic alone stops with "timestep too small" on VDDD under trapezoidal
-* integration and under gear at reltol 1e-3, so this run keeps gear at 1e-4.
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 
 *-------------------------------------------------------------------------------
 * Power and codes

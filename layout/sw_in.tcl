@@ -13,7 +13,7 @@ source layout/draw.tcl
 # Sizes from spice/sw_in.spice
 #   cell        nmos w  nmos l  pmos w  pmos l  ng
 set sizes {
-    sw_in_1     0.6     0.45    0.6     0.4     1
+    sw_in_1     0.7     0.45    0.6     0.4     1
     sw_in_4     2.4     0.45    2.4     0.4     2
     sw_in_16    9.6     0.45    9.6     0.4     8
 }

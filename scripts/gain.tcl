@@ -7,7 +7,7 @@ set here [file dirname [info script]]
 source [file join $here measure.tcl]
 source [file join $here converter.tcl]
 
-set inputs  {0.9 -0.9}
+set inputs  {0.91 -0.73}
 set vectors [converter::record_vectors]
 
 converter::setup
@@ -15,7 +15,8 @@ converter::setup
 #-------------------------------------------------------------------------------
 # Decks
 #-------------------------------------------------------------------------------
-# One run per range, each converting plus and then minus 0.9 V. Conversion n
+# One run per range, each converting 0.91 V and then -0.73 V, which fall at
+# different fractions of a code in both ranges. Conversion n
 # tracks from 0.70 + n us and reports at 1.635 + n us. The input steps at
 # 1.64 us, after the first report and before the second tracking phase.
 
@@ -25,7 +26,7 @@ foreach range {A B} {
     lappend names $name
     lassign $inputs plus minus
     set level [expr {$range eq "A" ? 0 : "{vdd}"}]
-    converter::deck $name "gain: plus and minus 0.9 V in range $range" [subst -nocommands {
+    converter::deck $name "gain: 0.91 V and -0.73 V in range $range" [subst -nocommands {
 vinp_s  vinp_s  0 pwl(0 {0.8+$plus/2}  1.64u {0.8+$plus/2}  1.641u {0.8+$minus/2})
 vinn_s  vinn_s  0 pwl(0 {0.8-$plus/2}  1.64u {0.8-$plus/2}  1.641u {0.8-$minus/2})
 vrange  range_s 0 $level
@@ -71,4 +72,5 @@ foreach name $names range {a b} {
 
 puts [format "lsb_step_mv = %.5f" [expr {[tcl::mathop::+ {*}$steps] / [llength $steps] * 1e3}]]
 puts [format "ratio = %.6f" [measure::gain_ratio {*}$fractions]]
+puts [format "netlist_ratio = %.6f" [measure::netlist_gain_ratio [file join $converter::root spice cdac.spice]]]
 puts [format "cpu_s_per_us = %.1f" [expr {$cpu / (2 * 2.68)}]]

@@ -245,6 +245,40 @@ proc measure::lsb_step {before after weight} {
     return $step
 }
 
+# Units of each bottom-plate group in a DAC netlist, as a dict of net name
+# to count. Every cap_cmim instance is one unit.
+proc measure::dac_units {path} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set units {}
+    foreach line [split $text \n] {
+        if {[regexp {^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s} $line -> top bottom]} {
+            dict incr units $bottom
+        }
+    }
+    if {[dict size $units] == 0} {
+        error "measure: $path holds no cap_cmim unit"
+    }
+    return $units
+}
+
+# Range B to range A gain that the charge balance of a DAC netlist gives:
+# range A samples on every unit and range B on groups 9 and 8.
+proc measure::netlist_gain_ratio {path} {
+    set units [dac_units $path]
+    set all [tcl::mathop::+ {*}[dict values $units]]
+    foreach group {b9 b8} {
+        if {![dict exists $units $group]} {
+            error "measure: $path has no group $group"
+        }
+    }
+    expr {double([dict get $units b9] + [dict get $units b8]) / $all}
+}
+
 # Range B to range A gain from the same pair of inputs converted in both ranges.
 proc measure::gain_ratio {rangeAPlus rangeAMinus rangeBPlus rangeBMinus} {
     set spanA [expr {$rangeAPlus - $rangeAMinus}]

@@ -148,20 +148,49 @@ test gain-flat {a range A that reads the same at both inputs fails} -body {
     measure::gain_ratio 500 500 400 300
 } -returnCodes error -match glob -result {*same*}
 
-test gain-charge-balance {residues read against the LSB step give 768/1025} -body {
-    # Range A samples on 1025 units and range B on 768, so plus and minus
-    # 0.9 V land 768.75 and 576 DAC codes apart. Each conversion is split
-    # into its code and a residue in volts at the top plates.
+test units-netlist {the DAC netlist holds 1023 binary units and a dummy} -body {
+    set units [measure::dac_units [file join $here .. spice cdac.spice]]
+    list [dict get $units b9] [dict get $units b0] [dict get $units bd] [tcl::mathop::+ {*}[dict values $units]]
+} -result {512 1 1 1024}
+
+test units-missing {a netlist that cannot be read fails} -body {
+    measure::dac_units [file join $cases no_such_dac.spice]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test units-empty {a netlist without units fails} -body {
+    measure::dac_units [file join $cases garbled_value.txt]
+} -returnCodes error -match glob -result {*no cap_cmim*}
+
+test gain-netlist {the charge balance of the netlist gives 768/1024} -body {
+    format %.5f [measure::netlist_gain_ratio [file join $here .. spice cdac.spice]]
+} -result 0.75000
+
+test gain-charge-balance {residues read against the LSB step recover the charge balance} -body {
+    # Range A samples on the 1024 units of the netlist and range B on 768.
+    # Each conversion of 0.91 V and -0.73 V is split into a code and a
+    # residue in volts at the top plates.
     set step 2.3e-3
     set values {}
-    foreach {units input} {1025 0.9 1025 -0.9 768 0.9 768 -0.9} {
+    foreach {units input} {1024 0.91 1024 -0.73 768 0.91 768 -0.73} {
         set exact [expr {511.5 + $input / (2.4 / 1024) * $units / 1024.0}]
         set code [expr {int(floor($exact))}]
         set residue [expr {($exact - $code) * $step}]
         lappend values [measure::fractional_code $code $residue $step]
     }
-    format %.5f [measure::gain_ratio {*}$values]
-} -result 0.74927
+    list [format %.5f [measure::gain_ratio {*}$values]] [lmap value $values {format %.1f $value}]
+} -result {0.75000 {899.8 200.0 802.7 277.9}}
+
+test gain-residue-sign {a residue read with the wrong sign moves the ratio} -body {
+    set step 2.3e-3
+    set values {}
+    foreach {units input} {1024 0.91 1024 -0.73 768 0.91 768 -0.73} {
+        set exact [expr {511.5 + $input / (2.4 / 1024) * $units / 1024.0}]
+        set code [expr {int(floor($exact))}]
+        set residue [expr {($exact - $code) * $step}]
+        lappend values [measure::fractional_code $code [expr {-$residue}] $step]
+    }
+    expr {abs([measure::gain_ratio {*}$values] - 0.75) > 1e-4}
+} -result 1
 
 test lsb-step {the change at a trial edge over the bit weight, either way} -body {
     list [format %.4e [measure::lsb_step 0.010 0.304 128]] [format %.4e [measure::lsb_step 0.304 0.010 128]]
