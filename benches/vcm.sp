@@ -26,7 +26,11 @@ xcref_ac  vcm_ac     0  cap_cmim w=81.6u l=81.6u
 * The plates are open during power-down and close onto VCMB with en, as in
 * the wake count. The 1 Gohm resistors stand for the junction leakage that
 * discharges them over a long power-down, so the wake starts from 0 V.
-ven_l     en_l       0  pwl(0 0  1.5u 0  1.5001u {vdd})
+* The enable has a DC value of vdd, which only the operating point of the AC
+* analysis uses, so the open loops are solved with this buffer awake. Its
+* floating power-down nodes otherwise stop that operating point from
+* converging at slow_cold when the mirror is broken (vcm_no_margin).
+ven_l     en_l       0  dc {vdd} pwl(0 0  1.5u 0  1.5001u {vdd})
 vsample   sample     0  pwl(0 0  1.5u 0  1.5002u {vddh})
 vboost_l  boost_l    0  pwl(0 0  1.5u 0  1.5001u {vdd}  2.5u {vdd}  2.5001u 0)
 xben      en         en_l     vddd 0  sg13g2_buf_1
