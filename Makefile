@@ -36,6 +36,14 @@ layout:
 	  if grep -q '^Error' $$log; then cat $$log; exit 1; fi; \
 	done
 
+# LU.b and wide-metal spacing of the drawn cells, measured by the project
+PYTHON_EXE ?= python3
+DRAWN      := sw_in_1 sw_in_4 sw_in_16 sw_cm_1 sw_cm_4 sw_cm_16 sw_top ls_hv
+
+.PHONY: rules
+rules: layout
+	$(PYTHON_EXE) scripts/rules.py $(DRAWN:%=build/layout/%.gds)
+
 # Generated netlists, rewritten from their scripts
 netlists:
 	tclsh scripts/gen_cdac.tcl spice/cdac.spice
@@ -58,7 +66,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test signoff rules pending
 
 clean:
 	rm -rf build
