@@ -1,6 +1,6 @@
 * supply guard and ls_hv hold
 *-------------------------------------------------------------------------------
-* supply_guard.sp   ls_hv hold without driver supply, guard without VDDA
+* supply_guard.sp   driver supply, guard currents and ls_hv hold
 *-------------------------------------------------------------------------------
 
 .include sg13g2_stdcell.spice
@@ -11,10 +11,13 @@
 * supplies
 * The driver supply is switched off at 100 ns with VDDA still up. VDDA and
 * VDDD then fall to 0 over 1 us from 400 ns while VDDH stays up, and the run
-* goes on long enough for the 30 nA sense stack to lift the guard.
+* goes on long enough for the weak sense pull-up to lift the guard. The
+* supply pins of the guard go through ammeters.
 vvdda   vdda     0  pwl(0 {vdd} 400n {vdd} 1.4u 0)
 vvddd   vddd     0  pwl(0 {vdd} 400n {vdd} 1.4u 0)
 vvddh   vddh     0  {vddh}
+vguard_a  vdda  guard_vdda  0
+vguard_h  vddh  guard_vddh  0
 
 * requests, VREFP on
 vtrk    trk_l    0  0
@@ -27,12 +30,38 @@ xbbit   bit      bit_l  vddd 0  sg13g2_buf_1
 xben    drv_en   en_l   vddd 0  sg13g2_buf_1
 
 * device under test, with the decoder and shifters of one group
-xguard  vdda vddh 0 drv_en vdrv guard  supply_guard
+xguard  guard_vdda guard_vddh 0 drv_en vdrv guard  supply_guard
 xbbm    trk cm bit in_on in_off cm_on cm_off p_on p_off n_on n_off vdrv 0  bbm
 xlsin   in_on in_off g_in g_in_b guard vddh 0  ls_hv
 xlscm   cm_on cm_off g_cm g_cm_b guard vddh 0  ls_hv
 xlsp    p_on  p_off  g_p  g_p_b  guard vddh 0  ls_hv
 xlsn    n_on  n_off  g_n  g_n_b  guard vddh 0  ls_hv
+
+* load step on vdrv
+* Ten gates switch together at 40 ns, each drawing about the charge and peak
+* current of one bbm on a tracking edge.
+vstep   step_l   0  pwl(0 {vdd} 40n {vdd} 40.1n 0 70n 0 70.1n {vdd})
+xbstep  step     step_l  vddd 0  sg13g2_buf_8
+xstep0  load0  step  vdrv 0  sg13g2_inv_1
+xstep1  load1  step  vdrv 0  sg13g2_inv_1
+xstep2  load2  step  vdrv 0  sg13g2_inv_1
+xstep3  load3  step  vdrv 0  sg13g2_inv_1
+xstep4  load4  step  vdrv 0  sg13g2_inv_1
+xstep5  load5  step  vdrv 0  sg13g2_inv_1
+xstep6  load6  step  vdrv 0  sg13g2_inv_1
+xstep7  load7  step  vdrv 0  sg13g2_inv_1
+xstep8  load8  step  vdrv 0  sg13g2_inv_1
+xstep9  load9  step  vdrv 0  sg13g2_inv_1
+xcload0 load0  0  cparasitic c=100f
+xcload1 load1  0  cparasitic c=100f
+xcload2 load2  0  cparasitic c=100f
+xcload3 load3  0  cparasitic c=100f
+xcload4 load4  0  cparasitic c=100f
+xcload5 load5  0  cparasitic c=100f
+xcload6 load6  0  cparasitic c=100f
+xcload7 load7  0  cparasitic c=100f
+xcload8 load8  0  cparasitic c=100f
+xcload9 load9  0  cparasitic c=100f
 
 * loads, estimated wire and gate load
 * The guard net also reaches the other ls_hv of the macro.
@@ -46,10 +75,24 @@ xcw_p_b    g_p_b   0  cparasitic c=20f
 xcw_n      g_n     0  cparasitic c=60f
 xcw_n_b    g_n_b   0  cparasitic c=20f
 
-.save v(vdda) v(vdrv) v(guard) v(in_on) v(in_off) v(p_on) v(p_off) v(n_on) v(n_off)
+.save v(vdda) v(vdrv) v(guard) i(vguard_a) i(vguard_h) v(in_on) v(in_off) v(p_on) v(p_off) v(n_on) v(n_off)
 + v(cm_on) v(cm_off) v(g_in) v(g_in_b) v(g_cm) v(g_p) v(g_p_b) v(g_n) v(g_cm_b) v(g_n_b)
 .options method=gear reltol=1e-4
 .tran 1n 20u
+
+*-------------------------------------------------------------------------------
+* driver supply under the load step
+*-------------------------------------------------------------------------------
+.meas tran vdrv_v_step_min  min v(vdrv)  from=40n to=70n
+.meas tran vdrv_droop_mv    param='(vdd - vdrv_v_step_min)*1e3'
+
+*-------------------------------------------------------------------------------
+* guard supply currents in power-down, VDDA up
+*-------------------------------------------------------------------------------
+.meas tran pd_vdda_avg      avg i(vguard_a)  from=300n to=390n
+.meas tran guard_vddh_avg   avg i(vguard_h)  from=300n to=390n
+.meas tran pd_vdda_na       param='pd_vdda_avg*1e9'
+.meas tran guard_vddh_na    param='guard_vddh_avg*1e9'
 
 *-------------------------------------------------------------------------------
 * hold with the driver supply off, VDDA up
