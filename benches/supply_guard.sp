@@ -5,6 +5,7 @@
 
 .include sg13g2_stdcell.spice
 .include ../spice/supply_guard.spice
+.include ../spice/phase_drive.spice
 .include ../spice/bbm.spice
 .include ../spice/ls_hv.spice
 
@@ -21,21 +22,18 @@ vguard_h  vddh  guard_vddh  0
 
 * requests, VREFP on
 vtrk    trk_l    0  0
-vcm     cm_l     0  0
 vbit    bit_l    0  {vdd}
 ven     en_l     0  pwl(0 {vdd} 100n {vdd} 100.1n 0)
 xbtrk   trk      trk_l  vddd 0  sg13g2_buf_1
-xbcm    cm       cm_l   vddd 0  sg13g2_buf_1
 xbbit   bit      bit_l  vddd 0  sg13g2_buf_1
 xben    drv_en   en_l   vddd 0  sg13g2_buf_1
 
-* device under test, with the decoder and shifters of one group
+* device under test, with the phase lines and one group
 xguard  guard_vdda guard_vddh 0 drv_en vdrv guard  supply_guard
-xbbm    trk cm bit in_on in_off cm_on cm_off p_on p_off n_on n_off vdrv 0  bbm
-xlsin   in_on in_off g_in g_in_b guard vddh 0  ls_hv
-xlscm   cm_on cm_off g_cm g_cm_b guard vddh 0  ls_hv
-xlsp    p_on  p_off  g_p  g_p_b  guard vddh 0  ls_hv
-xlsn    n_on  n_off  g_n  g_n_b  guard vddh 0  ls_hv
+xphase  trk trk trk ref_en gin_hi ginb_hi gin_lo ginb_lo gcm_lo guard vdrv vddh 0  phase_drive
+xbbm    ref_en bit p_on p_off n_on n_off vdrv 0  bbm
+xlsp    p_on  p_off  g_p  guard vddh 0  ls_hv
+xlsn    n_on  n_off  g_n  guard vddh 0  ls_hv
 
 * load step on vdrv
 * Ten gates switch together at 40 ns, each drawing about the charge and peak
@@ -65,18 +63,18 @@ xcload9 load9  0  cparasitic c=100f
 
 * loads, estimated wire and gate load
 * The guard net also reaches the other ls_hv of the macro.
-xcw_guard  guard   0  cparasitic c=150f
-xcw_in     g_in    0  cparasitic c=80f
-xcw_in_b   g_in_b  0  cparasitic c=80f
-xcw_cm     g_cm    0  cparasitic c=60f
-xcw_cm_b   g_cm_b  0  cparasitic c=20f
-xcw_p      g_p     0  cparasitic c=60f
-xcw_p_b    g_p_b   0  cparasitic c=20f
-xcw_n      g_n     0  cparasitic c=60f
-xcw_n_b    g_n_b   0  cparasitic c=20f
+xcw_guard  guard    0  cparasitic c=150f
+xcw_hi     gin_hi   0  cparasitic c=200f
+xcw_hib    ginb_hi  0  cparasitic c=200f
+xcw_lo     gin_lo   0  cparasitic c=120f
+xcw_lob    ginb_lo  0  cparasitic c=120f
+xcw_cm     gcm_lo   0  cparasitic c=100f
+xcw_p      g_p      0  cparasitic c=60f
+xcw_n      g_n      0  cparasitic c=60f
 
-.save v(vdda) v(vdrv) v(guard) i(vguard_a) i(vguard_h) v(in_on) v(in_off) v(p_on) v(p_off) v(n_on) v(n_off)
-+ v(cm_on) v(cm_off) v(g_in) v(g_in_b) v(g_cm) v(g_p) v(g_p_b) v(g_n) v(g_cm_b) v(g_n_b)
+.save v(vdda) v(vdrv) v(guard) i(vguard_a) i(vguard_h) v(p_on) v(p_off) v(n_on) v(n_off)
++ v(xphase.phase) v(xphase.phase_b) v(xphase.lo_on) v(xphase.lo_off) v(xphase.cm_on) v(xphase.cm_off)
++ v(gin_hi) v(ginb_hi) v(gin_lo) v(ginb_lo) v(gcm_lo) v(g_p) v(g_n)
 .options method=gear reltol=1e-4
 .tran 1n 20u
 
@@ -101,27 +99,27 @@ xcw_n_b    g_n_b   0  cparasitic c=20f
 .meas tran vdrv_v_hold      find v(vdrv)   at=350n
 * With vdrv gone the bbm outputs float near 0 V, within about 0.1 V either
 * side, so an input counts as low below 0.3 V, clear of the hv nmos threshold.
-.meas tran inputs_v_hold    find par('max(max(max(abs(v(in_on)), abs(v(in_off))), max(abs(v(p_on)), abs(v(p_off)))), max(max(abs(v(n_on)), abs(v(n_off))), max(abs(v(cm_on)), abs(v(cm_off)))))') at=350n
-.meas tran g_p_v_hold       find v(g_p)    at=350n
-.meas tran g_p_b_v_hold     find v(g_p_b)  at=350n
-.meas tran g_in_v_hold      find v(g_in)   at=350n
-.meas tran g_in_b_v_hold    find v(g_in_b) at=350n
-.meas tran g_cm_v_hold      find v(g_cm)   at=350n
-.meas tran g_n_v_hold       find v(g_n)    at=350n
-.meas tran hold_ok param='(vdrv_v_hold < 0.1)*(inputs_v_hold < 0.3)*(guard_v_vdda_on < 0.1*vddh)*(g_p_v_hold > 0.9*vddh)*(g_p_b_v_hold < 0.1*vddh)*(g_in_v_hold < 0.1*vddh)*(g_in_b_v_hold > 0.9*vddh)*(g_cm_v_hold < 0.1*vddh)*(g_n_v_hold < 0.1*vddh)'
+.meas tran inputs_v_hold    find par('max(max(max(abs(v(p_on)), abs(v(p_off))), max(abs(v(n_on)), abs(v(n_off)))), max(max(max(abs(v(xphase.phase)), abs(v(xphase.phase_b))), max(abs(v(xphase.lo_on)), abs(v(xphase.lo_off)))), max(abs(v(xphase.cm_on)), abs(v(xphase.cm_off)))))') at=350n
+.meas tran g_p_v_hold       find v(g_p)     at=350n
+.meas tran g_hi_v_hold      find v(gin_hi)  at=350n
+.meas tran g_hib_v_hold     find v(ginb_hi) at=350n
+.meas tran g_lo_v_hold      find v(gin_lo)  at=350n
+.meas tran g_lob_v_hold     find v(ginb_lo) at=350n
+.meas tran g_cm_v_hold      find v(gcm_lo)  at=350n
+.meas tran g_n_v_hold       find v(g_n)     at=350n
+.meas tran hold_ok param='(vdrv_v_hold < 0.1)*(inputs_v_hold < 0.3)*(guard_v_vdda_on < 0.1*vddh)*(g_p_v_hold > 0.9*vddh)*(g_hi_v_hold < 0.1*vddh)*(g_hib_v_hold > 0.9*vddh)*(g_lo_v_hold < 0.1*vddh)*(g_lob_v_hold > 0.9*vddh)*(g_cm_v_hold < 0.1*vddh)*(g_n_v_hold < 0.1*vddh)'
 
 *-------------------------------------------------------------------------------
 * VDDA at 0, VDDH up
 *-------------------------------------------------------------------------------
-.meas tran guard_v_vdda_off find v(guard)  at=19.9u
-.meas tran g_p_v_off        find v(g_p)    at=19.9u
-.meas tran g_p_b_v_off      find v(g_p_b)  at=19.9u
-.meas tran g_in_v_off       find v(g_in)   at=19.9u
-.meas tran g_in_b_v_off     find v(g_in_b) at=19.9u
-.meas tran g_cm_v_off       find v(g_cm)   at=19.9u
-.meas tran g_n_v_off        find v(g_n)    at=19.9u
-.meas tran g_cm_b_v_off     find v(g_cm_b) at=19.9u
-.meas tran g_n_b_v_off      find v(g_n_b)  at=19.9u
+.meas tran guard_v_vdda_off find v(guard)   at=19.9u
+.meas tran g_p_v_off        find v(g_p)     at=19.9u
+.meas tran g_hi_v_off       find v(gin_hi)  at=19.9u
+.meas tran g_hib_v_off      find v(ginb_hi) at=19.9u
+.meas tran g_lo_v_off       find v(gin_lo)  at=19.9u
+.meas tran g_lob_v_off      find v(ginb_lo) at=19.9u
+.meas tran g_cm_v_off       find v(gcm_lo)  at=19.9u
+.meas tran g_n_v_off        find v(g_n)     at=19.9u
 .meas tran t_guard          when v(guard)={vddh/2} rise=1
 .meas tran guard_rise_us    param='(t_guard - 400n)*1e6'
-.meas tran off_ok param='(guard_v_vdda_off > 0.9*vddh)*(g_p_v_off < 0.1*vddh)*(g_p_b_v_off > 0.9*vddh)*(g_in_v_off < 0.1*vddh)*(g_in_b_v_off > 0.9*vddh)*(g_cm_v_off < 0.1*vddh)*(g_n_v_off < 0.1*vddh)*(g_cm_b_v_off > 0.9*vddh)*(g_n_b_v_off > 0.9*vddh)'
+.meas tran off_ok param='(guard_v_vdda_off > 0.9*vddh)*(g_p_v_off < 0.1*vddh)*(g_hi_v_off < 0.1*vddh)*(g_hib_v_off > 0.9*vddh)*(g_lo_v_off < 0.1*vddh)*(g_lob_v_off > 0.9*vddh)*(g_cm_v_off < 0.1*vddh)*(g_n_v_off < 0.1*vddh)'

@@ -150,23 +150,41 @@ proc measure::determinant3 {a b c} {
     expr {$a0 * ($b1 * $c2 - $b2 * $c1) - $a1 * ($b0 * $c2 - $b2 * $c0) + $a2 * ($b0 * $c1 - $b1 * $c0)}
 }
 
+# Values of the sine fitted to a record, sample by sample.
+proc measure::fitted_values {samples cyclesPerSample} {
+    set fit [sine_fit $samples $cyclesPerSample]
+    set omega [expr {2.0 * acos(-1) * $cyclesPerSample}]
+    set values {}
+    for {set n 0} {$n < [llength $samples]} {incr n} {
+        lappend values [expr {[dict get $fit offset] + [dict get $fit amplitude] * cos($omega * $n + [dict get $fit phase])}]
+    }
+    return $values
+}
+
 # SNDR in dB of a short coherent record of codes. The signal power is that of
-# the fitted sine, and the noise is the quantisation power of one LSB plus the
-# mean square of each code against the ideal code of the same input, so the
-# figure does not depend on where a short record happens to hit the steps.
+# the sine fitted to the codes, and the noise is the quantisation power of one
+# LSB plus the mean square of each code against the ideal code of the same
+# input, so the figure does not depend on where a short record happens to
+# hit the steps. The mean of the code error is an offset, not noise, and is
+# left out.
 proc measure::sndr_db {codes ideals cyclesPerSample} {
     if {[llength $codes] != [llength $ideals]} {
         error "measure: [llength $codes] codes against [llength $ideals] ideal codes"
     }
     set fit [sine_fit $codes $cyclesPerSample]
-    set sumSquares 0.0
+    set errors {}
     foreach code $codes ideal $ideals {
         if {![string is double -strict $ideal] || [regexp -nocase {nan|inf} $ideal]} {
             error "measure: ideal code '$ideal' is not a number"
         }
-        set sumSquares [expr {$sumSquares + ($code - $ideal) ** 2}]
+        lappend errors [expr {$code - $ideal}]
     }
-    set noise [expr {1.0 / 12.0 + $sumSquares / [llength $codes]}]
+    set mean [expr {[tcl::mathop::+ {*}$errors] / double([llength $errors])}]
+    set sumSquares 0.0
+    foreach error $errors {
+        set sumSquares [expr {$sumSquares + ($error - $mean) ** 2}]
+    }
+    set noise [expr {1.0 / 12.0 + $sumSquares / [llength $errors]}]
     expr {10.0 * log10([dict get $fit amplitude] ** 2 / 2.0 / $noise)}
 }
 

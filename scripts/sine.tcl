@@ -21,6 +21,15 @@ set perPart   [expr {$samples / $parts}]
 set stop      [expr {$start + $perPart / $rate}]
 set tstop     [format %.3fu [expr {($stop + 0.01e-6) * 1e6}]]
 
+set groups    {9 8 7 6 5 4 3 2 1 0 d}
+set plateList {v(xcore.top_on) v(xcore.top_p) v(xcore.top_n)}
+foreach side {p n} {
+    foreach group $groups {
+        lappend plateList v(xcore.b$side$group)
+    }
+}
+set plates [join $plateList]
+
 converter::setup
 
 #-------------------------------------------------------------------------------
@@ -48,10 +57,10 @@ vpd     pd_s    0 0
 .tran 5n $tstop
 .control
 save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(drdy)
-+ v(xcore.top_on) v(vinp) v(vinn) i(vvdda) i(vvddh) i(vvrefp) i(vvcm)
++ $plates i(vvdda) i(vvddh) i(vvrefp) i(vvcm)
 run
 wrdata ${name}_codes.txt v(drdy) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-wrdata ${name}_inputs.txt v(xcore.top_on) v(vinp) v(vinn)
+wrdata ${name}_plates.txt $plates
 meas tran ivdda  avg i(vvdda)  from=$start to=$stop
 meas tran ivddh  avg i(vvddh)  from=$start to=$stop
 meas tran ivrefp avg i(vvrefp) from=$start to=$stop
@@ -87,22 +96,32 @@ set logs [converter::run $names logic_power]
 # Figures
 #-------------------------------------------------------------------------------
 
-# The ideal code of each sample is that of the differential input at the
-# macro's pins when sw_top opens. The pins lie after the 1 kOhm sources, so
-# their linear lag does not count as converter error.
-proc ideal_codes {name} {
-    global env
-    set rows [measure::read_table [file join $env(SIGNOFF_DIR) ${name}_inputs.txt] 6]
-    set ideals {}
+# The input that a conversion holds is the charge on its plates when sw_top
+# opens: the bottom-plate to top-plate voltage of each group, weighted by its
+# units, P side less N side. The 1 kOhm sources and the top-plate switches
+# delay it by about 2 ns, which is no error.
+proc sampled_inputs {name} {
+    global env groups
+    set units [measure::dac_units [file join $converter::root spice cdac.spice]]
+    set total [tcl::mathop::+ {*}[dict values $units]]
+    set rows [measure::read_table [file join $env(SIGNOFF_DIR) ${name}_plates.txt] 50]
+    set inputs {}
     foreach instant [measure::falling_edges $rows 0 1 [expr {$env(SIGNOFF_VDDH) / 2.0}]] {
-        set input [expr {[measure::interpolate $rows 0 3 $instant] - [measure::interpolate $rows 0 5 $instant]}]
-        lappend ideals [measure::ideal_quantiser $input A]
+        set topP [measure::interpolate $rows 0 3 $instant]
+        set topN [measure::interpolate $rows 0 5 $instant]
+        set charge 0.0
+        foreach group $groups index [lsearch -all $groups *] {
+            set bottomP [measure::interpolate $rows 0 [expr {7 + 2 * $index}] $instant]
+            set bottomN [measure::interpolate $rows 0 [expr {29 + 2 * $index}] $instant]
+            set charge [expr {$charge + [dict get $units b$group] * (($bottomP - $topP) - ($bottomN - $topN))}]
+        }
+        lappend inputs [expr {$charge / $total}]
     }
-    return $ideals
+    return $inputs
 }
 
 set codes {}
-set ideals {}
+set sampled {}
 set cpu 0.0
 foreach rail {vdda vddh vrefp vcm} {
     set power($rail) 0.0
@@ -113,18 +132,26 @@ for {set part 0} {$part < $parts} {incr part} {
     if {[llength $partCodes] != $perPart} {
         error "sine: run $name gave [llength $partCodes] codes, expected $perPart"
     }
-    set partIdeals [ideal_codes $name]
-    if {[llength $partIdeals] != $perPart} {
-        error "sine: run $name sampled [llength $partIdeals] times, expected $perPart"
+    set partInputs [sampled_inputs $name]
+    if {[llength $partInputs] != $perPart} {
+        error "sine: run $name sampled [llength $partInputs] times, expected $perPart"
     }
     lappend codes {*}$partCodes
-    lappend ideals {*}$partIdeals
+    lappend sampled {*}$partInputs
     foreach rail {vdda vddh vrefp vcm} {
         set power($rail) [expr {$power($rail) + [converter::figure [dict get $logs $name] ${rail}_uw] / $parts}]
     }
     set cpu [expr {$cpu + [converter::cpu_seconds $name]}]
 }
 
+# The ideal codes are those of the sine fitted to the sampled inputs, so
+# that tracking distortion counts as error while the delay does not.
+set ideals {}
+set tracking 0.0
+foreach input $sampled linear [measure::fitted_values $sampled [expr {double($cycles) / $samples}]] {
+    lappend ideals [measure::ideal_quantiser $linear A]
+    set tracking [expr {$tracking + (($input - $linear) / [measure::lsb A]) ** 2}]
+}
 set sndr [measure::sndr_db $codes $ideals [expr {double($cycles) / $samples}]]
 set vddd [converter::figure [dict get $logs logic_power] vddd_uw]
 set total $vddd
@@ -134,6 +161,7 @@ foreach rail {vdda vddh vrefp vcm} {
 
 puts "codes: $codes"
 puts "ideal codes: $ideals"
+puts [format "tracking_residue_lsb = %.3f" [expr {sqrt($tracking / $samples)}]]
 puts [format "sndr_db = %.2f" $sndr]
 foreach rail {vdda vddh vrefp vcm} {
     puts [format "%s_uw = %.2f" $rail $power($rail)]

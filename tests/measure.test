@@ -75,6 +75,22 @@ test sndr-two-lsb {two LSB of error cost 5.8 dB more than one} -body {
     format %.1f [expr {[measure::sndr_db $one $ideals 0.4375] - [measure::sndr_db $two $ideals 0.4375]}]
 } -result 5.8
 
+test sndr-offset {a constant code error is an offset and costs nothing} -body {
+    set ideals [ideal_record 0.37]
+    set codes [lmap ideal $ideals {expr {$ideal + 1}}]
+    expr {abs([measure::sndr_db $codes $ideals 0.4375] - [measure::sndr_db $ideals $ideals 0.4375]) < 0.01}
+} -result 1
+
+test fitted-values {the fitted sine is given back sample by sample} -body {
+    set samples [record 0.5 0.4375 0.1 -0.4 16]
+    set fitted [measure::fitted_values $samples 0.4375]
+    set worst 0.0
+    foreach sample $samples value $fitted {
+        set worst [expr {max($worst, abs($sample - $value))}]
+    }
+    list [llength $fitted] [expr {$worst < 1e-12}] [format %.6f [lindex $fitted 0]]
+} -result {16 1 0.560530}
+
 test sndr-length {codes and ideal codes of different length fail} -body {
     measure::sndr_db [ideal_record 0.0] [lrange [ideal_record 0.0] 1 end] 0.4375
 } -returnCodes error -match glob -result {*ideal codes*}
