@@ -2,12 +2,14 @@
 * converter.inc   whole-converter harness around sar_core
 *-------------------------------------------------------------------------------
 * The deck gives the sources clk_s, vinp_s, vinn_s, rst_s, pd_s and range_s.
+* VDDD differs from VDDA by the corner parameter vddd_delta, 0 where a
+* corner has none.
 
 * supplies and references, each through its source impedance
 vvdda     vdda_s 0 {vdd}
 rvdda     vdda_s vdda 0.5
 cvdda     vdda 0 1n
-vvddd     vddd_s 0 {vdd}
+vvddd     vddd_s 0 {vdd + $VDDD_DELTA}
 rvddd     vddd_s vddd 0.5
 cvddd     vddd 0 1n
 vvddh     vddh_s 0 {vddh}

@@ -33,7 +33,14 @@ proc converter::setup {} {
         "set num_threads=1" "set ng_nomodcheck" \
         "osdi $osdi/psp103.osdi" "osdi $osdi/psp103_nqs.osdi" \
         "osdi $osdi/r3_cmc.osdi" "osdi $osdi/mosvar.osdi" ""] \n]
-    set harness [string map [list \$ROOT $root] [read_file [file join $root benches converter.inc]]]
+    set delta 0
+    if {[info exists env(SIGNOFF_VDDD_DELTA)]} {
+        set delta $env(SIGNOFF_VDDD_DELTA)
+    }
+    if {![string is double -strict $delta]} {
+        error "converter: vddd_delta '$delta' is not a number"
+    }
+    set harness [string map [list \$ROOT $root \$VDDD_DELTA $delta] [read_file [file join $root benches converter.inc]]]
     write_file [file join $dir converter.inc] $harness
 }
 
