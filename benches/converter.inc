@@ -6,14 +6,17 @@
 * corner has none.
 
 * supplies and references, each through its source impedance
+* The supplies are the stiff on-chip grid with 1 nF of decoupling. With
+* 0.5 ohm in series the time step collapsed on vdda or vddd in some runs,
+* as it did in the synthesised-logic run, and never with 1 mohm.
 vvdda     vdda_s 0 {vdd}
-rvdda     vdda_s vdda 0.5
+rvdda     vdda_s vdda 1m
 cvdda     vdda 0 1n
 vvddd     vddd_s 0 {vdd + $VDDD_DELTA}
-rvddd     vddd_s vddd 0.5
+rvddd     vddd_s vddd 1m
 cvddd     vddd 0 1n
 vvddh     vddh_s 0 {vddh}
-rvddh     vddh_s vddh 1
+rvddh     vddh_s vddh 1m
 cvddh     vddh 0 1n
 vvrefp    vrefp_s 0 1.2
 rvrefp    vrefp_s vrefp 5
@@ -42,16 +45,20 @@ xin_cmp    cmp_b cmp vddd 0 sg13g2_buf_1
 ain       [clk_b rst_b pd_b range_b cmp_b] [clk_d rst_d pd_d range_d cmp_d] to_logic
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 actrl     [clk_d rst_d pd_d range_d cmp_d]
-+         [sample_d trk_hi_d trk_lo_d cm_lo_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dum_n_d cmp_clk_d drv_en_d bias_en_d boost_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d drdy_d] sar_ctrl_rtl
++         [sample_n_d trk_hi_d trk_lo_d cm_lo_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dum_n_d cmp_clk_d drv_off_d bias_en_d boost_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d drdy_d] sar_ctrl_rtl
 .model sar_ctrl_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/sar_cosim.vvp"] delay=100p)
-aout      [sample_d trk_hi_d trk_lo_d cm_lo_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dum_n_d cmp_clk_d drv_en_d bias_en_d boost_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d drdy_d]
-+         [sample_a trk_hi_a trk_lo_a cm_lo_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a dum_n_a cmp_clk_a drv_en_a bias_en_a boost_a data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 drdy] from_logic
+aout      [sample_n_d trk_hi_d trk_lo_d cm_lo_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dum_n_d cmp_clk_d drv_off_d bias_en_d boost_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d drdy_d]
++         [sample_n_a trk_hi_a trk_lo_a cm_lo_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a dum_n_a cmp_clk_a drv_off_a bias_en_a boost_a data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 drdy] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p input_load=1f)
 
 * output boundary cells
+* sample and drv_en leave sar_ctrl active low and are inverted here, so that
+* the core sees its reset state while the bridge still holds every output
+* low at time zero. sw_top is then closed and the driver supply on, and every
+* node of the core has a DC path in the operating point.
 * DATA and DRDY go to the host, not to an analog block, so they are read at
 * the bridge. The synthesised-logic run of the sine bench loads them.
-xout_sample   sample sample_a vddd 0 sg13g2_buf_1
+xout_sample   sample sample_n_a vddd 0 sg13g2_inv_1
 xout_trk_hi   trk_hi trk_hi_a vddd 0 sg13g2_buf_1
 xout_trk_lo   trk_lo trk_lo_a vddd 0 sg13g2_buf_1
 xout_cm_lo    cm_lo cm_lo_a vddd 0 sg13g2_buf_1
@@ -67,7 +74,7 @@ xout_dp1      dp1 dp1_a vddd 0 sg13g2_buf_1
 xout_dp0      dp0 dp0_a vddd 0 sg13g2_buf_1
 xout_dum_n    dum_n dum_n_a vddd 0 sg13g2_buf_1
 xout_cmp_clk  cmp_clk cmp_clk_a vddd 0 sg13g2_buf_1
-xout_drv_en   drv_en drv_en_a vddd 0 sg13g2_buf_1
+xout_drv_en   drv_en drv_off_a vddd 0 sg13g2_inv_1
 xout_bias_en  bias_en bias_en_a vddd 0 sg13g2_buf_1
 xout_boost    boost boost_a vddd 0 sg13g2_buf_1
 

@@ -41,13 +41,13 @@ xdrive_cmp    cmp        cmp_s    vddl 0  sg13g2_buf_1
 *-------------------------------------------------------------------------------
 * Logic and boundary loads
 *-------------------------------------------------------------------------------
-xlogic clk rst_n pd range_sel cmp sample trk_hi trk_lo cm_lo dac_p_9 dac_p_8 dac_p_7
+xlogic clk rst_n pd range_sel cmp sample_n trk_hi trk_lo cm_lo dac_p_9 dac_p_8 dac_p_7
 + dac_p_6 dac_p_5 dac_p_4 dac_p_3 dac_p_2 dac_p_1 dac_p_0 dac_n_9 dac_n_8 dac_n_7
-+ dac_n_6 dac_n_5 dac_n_4 dac_n_3 dac_n_2 dac_n_1 dac_n_0 dum_n cmp_clk drv_en bias_en
++ dac_n_6 dac_n_5 dac_n_4 dac_n_3 dac_n_2 dac_n_1 dac_n_0 dum_n cmp_clk drv_off bias_en
 + boost data_9 data_8 data_7 data_6 data_5 data_4 data_3 data_2 data_1 data_0 drdy vddd
 + 0 sar_ctrl_syn
 
-xload_sample    sample_l     sample     vddl 0  sg13g2_buf_1
+xload_sample    sample_l     sample_n   vddl 0  sg13g2_inv_1
 xload_trk_hi    trk_hi_l     trk_hi     vddl 0  sg13g2_buf_1
 xload_trk_lo    trk_lo_l     trk_lo     vddl 0  sg13g2_buf_1
 xload_cm_lo     cm_lo_l      cm_lo      vddl 0  sg13g2_buf_1
@@ -73,7 +73,7 @@ xload_dac_n_1   dac_n_1_l    dac_n_1    vddl 0  sg13g2_buf_1
 xload_dac_n_0   dac_n_0_l    dac_n_0    vddl 0  sg13g2_buf_1
 xload_dum_n     dum_n_l      dum_n      vddl 0  sg13g2_buf_1
 xload_cmp_clk   cmp_clk_l    cmp_clk    vddl 0  sg13g2_buf_1
-xload_drv_en    drv_en_l     drv_en     vddl 0  sg13g2_buf_1
+xload_drv_off   drv_off_l    drv_off    vddl 0  sg13g2_inv_1
 xload_bias_en   bias_en_l    bias_en    vddl 0  sg13g2_buf_1
 xload_boost     boost_l      boost      vddl 0  sg13g2_buf_1
 xload_data_9    data_9_l     data_9     vddl 0  sg13g2_buf_1

@@ -7,7 +7,7 @@
 // clk rst_n pd range_sel cmp and the outputs in sar_ctrl port order.
 //
 //   din   signal       dout_core  signal       dout_data  signal
-//   4     clk          28         sample       10..1      data[9:0]
+//   4     clk          28         sample_n     10..1      data[9:0]
 //   3     rst_n        27         trk_hi       0          drdy
 //   2     pd           26         trk_lo
 //   1     range_sel    25         cm_lo
@@ -15,7 +15,7 @@
 //                      14..5      dac_n[9:0]
 //                      4          dum_n
 //                      3          cmp_clk
-//                      2          drv_en
+//                      2          drv_off
 //                      1          bias_en
 //                      0          boost
 
@@ -26,7 +26,7 @@ module sar_cosim (
   output logic [28:0] dout_core,
   output logic [10:0] dout_data);
 
-  logic       sample, trk_hi, trk_lo, cm_lo, dum_n, cmp_clk, drv_en, bias_en, boost, drdy;
+  logic       sample_n, trk_hi, trk_lo, cm_lo, dum_n, cmp_clk, drv_off, bias_en, boost, drdy;
   logic [9:0] dac_p, dac_n, data;
 
   sar_ctrl #(.WAKE(8)) control (
@@ -37,8 +37,8 @@ module sar_cosim (
     .cmp       (din[0]),
     .*);
 
-  assign dout_core = {sample, trk_hi, trk_lo, cm_lo, dac_p, dac_n,
-                      dum_n, cmp_clk, drv_en, bias_en, boost};
+  assign dout_core = {sample_n, trk_hi, trk_lo, cm_lo, dac_p, dac_n,
+                      dum_n, cmp_clk, drv_off, bias_en, boost};
   assign dout_data = {data, drdy};
 
 endmodule

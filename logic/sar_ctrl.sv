@@ -1,16 +1,21 @@
 //------------------------------------------------------------------------------
 // sar_ctrl.sv   SAR sequencer, power-down entry and wake
 //------------------------------------------------------------------------------
-// Clock after PD: drv_en falls on the 8th rising edge of CLK after PD rises
+// Clock after PD: drv_off rises on the 8th rising edge of CLK after PD rises
 // (two synchroniser edges, then E1..E6), and CLK may stop after that edge.
 // PD rising inside the setup window of the first edge can cost one more, so
 // a host that does not time PD to CLK keeps CLK running for 9 rising edges.
+//
+// sample_n and drv_off are active low so that a low output is the reset
+// state, in which the sequencer stands at E3 with sw_top closed and the
+// driver supply on. The analog core then starts in a defined state even
+// where its driver holds every output low, as at power-up.
 
 `timescale 1ns/1ps
 
 module sar_ctrl #(parameter int WAKE = 8) (
   input  logic       clk, rst_n, pd, range_sel, cmp,
-  output logic       sample,
+  output logic       sample_n,
   output logic       trk_hi,
   output logic       trk_lo,
   output logic       cm_lo,
@@ -18,7 +23,7 @@ module sar_ctrl #(parameter int WAKE = 8) (
   output logic [9:0] dac_n,
   output logic       dum_n,
   output logic       cmp_clk,
-  output logic       drv_en,
+  output logic       drv_off,
   output logic       bias_en,
   output logic       boost,
   output logic [9:0] data,
@@ -104,10 +109,10 @@ module sar_ctrl #(parameter int WAKE = 8) (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      sample  <= 1'b0;
-      boost   <= 1'b0;
-      bias_en <= 1'b0;
-      drv_en  <= 1'b1;
+      sample_n <= 1'b0;
+      boost    <= 1'b0;
+      bias_en  <= 1'b0;
+      drv_off  <= 1'b0;
       cmp_en  <= 1'b0;
       range_q <= 1'b0;
       dac_p   <= '0;
@@ -118,10 +123,10 @@ module sar_ctrl #(parameter int WAKE = 8) (
       drdy <= 1'b0;
       case (mode_d)
         CONVERT: begin
-          sample  <= count_d < CW'(4);
-          boost   <= count_d < CW'(4);
-          bias_en <= 1'b1;
-          drv_en  <= 1'b1;
+          sample_n <= count_d >= CW'(4);
+          boost    <= count_d < CW'(4);
+          bias_en  <= 1'b1;
+          drv_off  <= 1'b0;
           cmp_en  <= count_d >= CW'(5) && count_d <= CW'(14);
           if (count_d == '0) begin
             range_q <= range_sel;
@@ -142,27 +147,27 @@ module sar_ctrl #(parameter int WAKE = 8) (
           end
         end
         WAKEUP: begin
-          sample  <= 1'b1;
-          boost   <= 1'b1;
-          bias_en <= 1'b1;
-          drv_en  <= 1'b1;
+          sample_n <= 1'b0;
+          boost    <= 1'b1;
+          bias_en  <= 1'b1;
+          drv_off  <= 1'b0;
           cmp_en  <= 1'b0;
           range_q <= range_sel;
         end
         default: begin
           boost <= 1'b0;
           case (count_d)
-            E1: sample <= 1'b1;
+            E1: sample_n <= 1'b0;
             E2: begin
               dac_p <= '0;
               dac_n <= '0;
             end
-            E4: sample <= 1'b0;
+            E4: sample_n <= 1'b1;
             E5: begin
               bias_en <= 1'b0;
               cmp_en  <= 1'b0;
             end
-            E6: drv_en <= 1'b0;
+            E6: drv_off <= 1'b1;
             default: ;
           endcase
         end

@@ -9,7 +9,7 @@ module reset_tb;
   localparam real   PERIOD = 62.5;
 
   logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0, range_sel = 1'b0, cmp = 1'b0;
-  logic       sample, trk_hi, trk_lo, cm_lo, dum_n, cmp_clk, drv_en, bias_en, boost, drdy;
+  logic       sample_n, trk_hi, trk_lo, cm_lo, dum_n, cmp_clk, drv_off, bias_en, boost, drdy;
   logic [9:0] dac_p, dac_n, data;
 
   int unknown_outputs = 0;
@@ -28,8 +28,8 @@ module reset_tb;
   // Helpers
   //----------------------------------------------------------------------------
   function automatic logic [39:0] outputs();
-    return {sample, trk_hi, trk_lo, cm_lo, dac_p, dac_n, dum_n, cmp_clk,
-            drv_en, bias_en, boost, drdy, data};
+    return {sample_n, trk_hi, trk_lo, cm_lo, dac_p, dac_n, dum_n, cmp_clk,
+            drv_off, bias_en, boost, drdy, data};
   endfunction
 
   task automatic count_unknown(string where);
@@ -73,7 +73,7 @@ module reset_tb;
       input_code = $urandom(seed) % 1024;
     end
     count_unknown("in reset");
-    check(drv_en === 1'b1 && bias_en === 1'b0 && sample === 1'b0, "reset state");
+    check(drv_off === 1'b0 && bias_en === 1'b0 && sample_n === 1'b0, "reset state");
     range_sel  = 1'b0;
     input_code = 700;
     #10 rst_n = 1'b1;
@@ -103,11 +103,11 @@ module reset_tb;
     edges_to_drdy(edges);
     range_sel = 1'b1;
     repeat (3) @(posedge clk);
-    #40 check(sample && trk_hi && cm_lo && !trk_lo, "range B tracking");
+    #40 check(!sample_n && trk_hi && cm_lo && !trk_lo, "range B tracking");
     edges_to_drdy(edges);
     range_sel = 1'b0;
     repeat (3) @(posedge clk);
-    #40 check(sample && trk_hi && !cm_lo && trk_lo, "range A tracking");
+    #40 check(!sample_n && trk_hi && !cm_lo && trk_lo, "range A tracking");
     begin
       pulses = 0;
       fork
@@ -126,13 +126,13 @@ module reset_tb;
       @(posedge clk) #5;
       if (!step_codes && dac_p == 0 && dac_n == 0) begin
         step_codes = e;
-        check(sample, "sample high when the codes go to VREFN");
+        check(!sample_n, "sw_top closed when the codes go to VREFN");
         check(!trk_hi && !trk_lo && !cm_lo && !dum_n, "tracking lines open when the codes go to VREFN");
       end
-      if (!step_sample && step_codes && !sample) step_sample = e;
+      if (!step_sample && step_codes && sample_n) step_sample = e;
       if (!step_bias && !bias_en) step_bias = e;
-      if (!step_drv && !drv_en) step_drv = e;
-      if (!step_codes) check(drv_en && bias_en, "supplies kept until the codes are parked");
+      if (!step_drv && drv_off) step_drv = e;
+      if (!step_codes) check(!drv_off && bias_en, "supplies kept until the codes are parked");
     end
     check(step_codes > 0 && step_sample > step_codes + 1 && step_bias > step_sample
           && step_drv > step_bias, $sformatf("entry order codes %0d sample %0d bias %0d drv %0d",
@@ -153,7 +153,7 @@ module reset_tb;
     pd = 1'b1;
     #100 rst_n = 1'b1;
     repeat (3) @(posedge clk);
-    #5 check(!drv_en && !bias_en && !sample, "parked after reset with PD high");
+    #5 check(drv_off && !bias_en && sample_n, "parked after reset with PD high");
     count_unknown("reset with PD high");
 
     $display("unknown_outputs = %0d", unknown_outputs);
