@@ -161,6 +161,35 @@ proc measure::fitted_values {samples cyclesPerSample} {
     return $values
 }
 
+# Least-squares gain and offset of ys against xs, as a list.
+proc measure::linear_fit {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count < 2} {
+        error "measure: a line fit needs two or more pairs, got $count and [llength $ys] values"
+    }
+    set sumX 0.0
+    set sumY 0.0
+    set sumXX 0.0
+    set sumXY 0.0
+    foreach x $xs y $ys {
+        foreach value [list $x $y] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "measure: '$value' is not a number"
+            }
+        }
+        set sumX  [expr {$sumX + $x}]
+        set sumY  [expr {$sumY + $y}]
+        set sumXX [expr {$sumXX + $x * $x}]
+        set sumXY [expr {$sumXY + $x * $y}]
+    }
+    set spread [expr {$count * $sumXX - $sumX * $sumX}]
+    if {$spread <= 1e-12 * $count * $sumXX} {
+        error "measure: the xs do not spread, so no gain can be fitted"
+    }
+    set gain [expr {($count * $sumXY - $sumX * $sumY) / $spread}]
+    list $gain [expr {($sumY - $gain * $sumX) / $count}]
+}
+
 # SNDR in dB of a short coherent record of codes. The signal power is that of
 # the sine fitted to the codes, and the noise is the quantisation power of one
 # LSB plus the mean square of each code against the ideal code of the same

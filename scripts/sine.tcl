@@ -101,12 +101,16 @@ set logs [converter::run $names logic_power]
 # units, P side less N side. The 1 kOhm sources and the top-plate switches
 # delay it by about 2 ns, which is no error.
 proc sampled_inputs {name} {
-    global env groups
+    global env groups start
     set units [measure::dac_units [file join $converter::root spice cdac.spice]]
     set total [tcl::mathop::+ {*}[dict values $units]]
     set rows [measure::read_table [file join $env(SIGNOFF_DIR) ${name}_plates.txt] 50]
     set inputs {}
     foreach instant [measure::falling_edges $rows 0 1 [expr {$env(SIGNOFF_VDDH) / 2.0}]] {
+        # sw_top also opens once in the entry that follows reset
+        if {$instant < $start} {
+            continue
+        }
         set topP [measure::interpolate $rows 0 3 $instant]
         set topN [measure::interpolate $rows 0 5 $instant]
         set charge 0.0
@@ -145,13 +149,19 @@ for {set part 0} {$part < $parts} {incr part} {
 }
 
 # The ideal codes are those of the sine fitted to the sampled inputs, so
-# that tracking distortion counts as error while the delay does not.
-set ideals {}
+# that tracking distortion counts as error while the delay does not. The
+# converter's own gain and offset against that sine are fitted to the codes
+# and kept, because they are no noise or distortion. The comparator kicks
+# the top plates apart as it starts, by an amount that follows the code, and
+# that acts as a gain of about 1.0007.
+set linear {}
 set tracking 0.0
-foreach input $sampled linear [measure::fitted_values $sampled [expr {double($cycles) / $samples}]] {
-    lappend ideals [measure::ideal_quantiser $linear A]
-    set tracking [expr {$tracking + (($input - $linear) / [measure::lsb A]) ** 2}]
+foreach input $sampled fitted [measure::fitted_values $sampled [expr {double($cycles) / $samples}]] {
+    lappend linear [measure::ideal_code $fitted A]
+    set tracking [expr {$tracking + (($input - $fitted) / [measure::lsb A]) ** 2}]
 }
+lassign [measure::linear_fit $linear $codes] gain offset
+set ideals [lmap value $linear {expr {min(1023, max(0, round($gain * $value + $offset)))}}]
 set sndr [measure::sndr_db $codes $ideals [expr {double($cycles) / $samples}]]
 set vddd [converter::figure [dict get $logs logic_power] vddd_uw]
 set total $vddd
@@ -162,6 +172,8 @@ foreach rail {vdda vddh vrefp vcm} {
 puts "codes: $codes"
 puts "ideal codes: $ideals"
 puts [format "tracking_residue_lsb = %.3f" [expr {sqrt($tracking / $samples)}]]
+puts [format "gain_against_sampled = %.5f" $gain]
+puts [format "offset_lsb = %.3f" [expr {$offset + ($gain - 1) * 511.5}]]
 puts [format "sndr_db = %.2f" $sndr]
 foreach rail {vdda vddh vrefp vcm} {
     puts [format "%s_uw = %.2f" $rail $power($rail)]

@@ -53,7 +53,13 @@ puts [format "valid_us = %.3f" [expr {[measure::settled_after $codes $times $rel
 
 # VCMB at the first sampling instant against the third
 set rows [measure::read_table [file join $env(SIGNOFF_DIR) wakeup_vcmb.txt] 4]
-set instants [measure::falling_edges $rows 0 1 [expr {$env(SIGNOFF_VDD) / 2.0}]]
+# sw_top also opens once in the entry that follows reset, before the release
+set instants {}
+foreach instant [measure::falling_edges $rows 0 1 [expr {$env(SIGNOFF_VDD) / 2.0}]] {
+    if {$instant > $release} {
+        lappend instants $instant
+    }
+}
 if {[llength $instants] != 3} {
     error "wakeup: found [llength $instants] sampling instants, expected 3"
 }

@@ -91,6 +91,28 @@ test fitted-values {the fitted sine is given back sample by sample} -body {
     list [llength $fitted] [expr {$worst < 1e-12}] [format %.6f [lindex $fitted 0]]
 } -result {16 1 0.560530}
 
+test line-known {gain and offset of an exact line} -body {
+    lassign [measure::linear_fit {100 300 500 900} {101.5 301.7 501.9 902.3}] gain offset
+    list [format %.4f $gain] [format %.4f $offset]
+} -result {1.0010 1.4000}
+
+test line-negative {a falling line keeps its sign} -body {
+    lassign [measure::linear_fit {0 1 2 3} {3 1 -1 -3}] gain offset
+    list [format %.3f $gain] [format %.3f $offset]
+} -result {-2.000 3.000}
+
+test line-flat {xs that do not spread fail} -body {
+    measure::linear_fit {5 5 5} {1 2 3}
+} -returnCodes error -match glob -result {*do not spread*}
+
+test line-garbled {a value that is not a number fails} -body {
+    measure::linear_fit {1 2 x} {1 2 3}
+} -returnCodes error -match glob -result {*not a number*}
+
+test line-length {lists of different length fail} -body {
+    measure::linear_fit {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*two or more pairs*}
+
 test sndr-length {codes and ideal codes of different length fail} -body {
     measure::sndr_db [ideal_record 0.0] [lrange [ideal_record 0.0] 1 end] 0.4375
 } -returnCodes error -match glob -result {*ideal codes*}
