@@ -9,7 +9,7 @@ CORNER         ?= typical
 JOBS           ?= 8
 export TMPDIR  ?= /tmp
 
-.PHONY: all logic conversion check test signoff pending netlists clean
+.PHONY: all logic conversion check test signoff pending netlists crossings clean
 
 all: conversion
 
@@ -52,6 +52,10 @@ netlists:
 # One typical conversion run: the DC set at the chosen corner
 conversion: logic
 	signoff sim $(SIGNOFF_CONFIG) dc_set --corner $(CORNER)
+
+# Block benches at the supply and process crossings, outside CI
+crossings: logic layout
+	tclsh scripts/crossings.tcl
 
 # Checks
 test:
