@@ -2,8 +2,10 @@
 sar_adc design notes
 =========================
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix. Figures name the run that made them. All come from the schematic.
+Each entry is a failure met while building the converter, with its cause and
+the fix. Figures name the run that made them. They come from the schematic,
+with the drawn switches and level shifter as their capacitance-only
+extraction where the entry says so.
 
 1. Converter harness and logic
 ==============================
@@ -38,11 +40,18 @@ outputs over two ports of 29 and 11 bits.
 The three-conversion run of the synthesised sar_ctrl stopped with the time
 step collapsing on node ``vddd``: at 0.69 us under trapezoidal integration at
 reltol 1e-3, at 0.09 us under gear at 1e-3 and at 0.84 us under trapezoidal
-at 1e-4. A 1 nF decoupling capacitor on VDDD, as the supply pin has on chip,
-did not help on its own. Gear at reltol 1e-4 with the capacitor runs the
-whole 3.75 us and reads back the three codes the comparator pattern spells
-(700, 341 and 1000), at 27.3 uW on VDDD and about 1200 s of CPU. The run
-keeps those settings. The cause inside the cell netlist was not found.
+at 1e-4. Gear at reltol 1e-4 ran through, at about 1200 s of CPU.
+
+Cause: the 1 ohm in series with the VDDD source. Four runs of the first
+1.2 us at trapezoidal 1e-3 separated the supply parts. With 1 ohm and the
+1 nF decoupling it stopped at 0.56 us, with 1 ohm alone at 1.19 us, with
+1 mohm alone and with 1 mohm and 1 nF it ran through. The mechanism inside
+the cell and device models was not found.
+
+Fix: VDDD is fed as the stiff on-chip grid, 1 mohm with 1 nF of decoupling,
+at trapezoidal 1e-3. The run takes 508 s to 526 s of CPU for 3.75 us and
+reads back the three codes that the comparator pattern spells. The converter
+harness had the same fault on VDDA (1.6).
 
 1.4 DATA and DRDY are read at the bridge
 ----------------------------------------
@@ -65,6 +74,36 @@ the input and removes the comparator offset, which is the offset the host
 sees. The figure is now the code less the ideal continuous code of zero
 (511.5), and the residue is printed beside it.
 
+1.6 Converter runs stopped with "timestep too small" on VDDA
+------------------------------------------------------------
+
+Two of the four runs of the sine record at typical stopped at 2.42 us with
+the time step collapsing on ``vdda``, fed through 0.5 ohm with 1 nF, and
+their reruns with gear at reltol 1e-4 took 137.9 s of CPU per simulated us.
+The same deck with 1 mohm in place of the 0.5 ohm ran through at
+trapezoidal 1e-3. As in 1.3, the series resistance of a supply is what
+stops the run, so every supply of the harness is now 1 mohm with 1 nF. The
+references keep their 5 ohm and 100 pF, and VCM its 10 kohm.
+
+1.7 Operating point at time zero
+--------------------------------
+
+The first cut found its operating point only with a 1 Tohm shunt on every
+node (3.3 below). With the shunts out, every converter run at typical fell
+through gmin and source stepping to ngspice's transient operating point.
+The bridge out of the co-simulated sar_ctrl holds every output low at time
+zero, so sw_top was open with both top plates floating, and the driver
+supply was off with every bbm and phase_drive node between two off devices.
+A run with the driver supply forced on still failed, and one with sw_top
+forced closed as well completed source stepping.
+
+sar_ctrl now gives ``sample_n`` and ``drv_off``, active low, and the
+harness inverts them in its boundary cells, so a low output is the reset
+state. In that state the sequencer stands at E3 of the power-down entry,
+with sw_top closed and the driver supply on, so ``sample`` now resets high
+(it was low in the first cut, which did not match E3). The operating point
+of every converter deck then completes by source stepping, with no shunt.
+
 2. Analog blocks
 ================
 
@@ -79,19 +118,62 @@ typical and 0.37 nA at fast_hot (``signoff sim signoff/sar_adc.toml vcm``).
 2.2 vcm_buffer systematic offset
 --------------------------------
 
-The five-transistor OTA has a systematic offset of 8 mV to 11 mV at the
-corners, so VCMB never comes within 5 mV of VCM at slow_cold and the own row
-``vcm_settle`` fails there. It is not fixed in the first cut. A larger
-mirror or a cascoded load would reduce it, and the row stays on the pending
-list.
+The five-transistor OTA had a systematic offset of 8 mV to 11 mV at the
+corners, so VCMB never came within 5 mV of VCM at slow_cold and the own row
+``vcm_settle`` read 1.0 us there against 0.5 us.
+
+Cause: the drains of the input pair sit at different voltages, the mirror
+node against VCMB, and the pair's drain conductance turns that into offset.
+A longer pair does not help much, because the intrinsic gain of the lv nmos
+only rises from 20 at 1 um to 41 at 8 um.
+
+Four attempts, each run with ``signoff sim signoff/sar_adc.toml vcm`` at the
+three corners, led to the present design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Offset, typical, slow_cold, fast_hot (mV)
+     - Settling at slow_cold (us)
+     - Light-load phase margin, worst (deg)
+   * - first cut
+     - -0.12, -7.89, 10.00
+     - 1.000
+     - 84.4
+   * - stacked pair of equal devices
+     - -0.06, -4.34, 5.65
+     - 0.999
+     - 81.2
+   * - upper devices eight times wider
+     - 0.75, -1.46, 3.78
+     - 0.501
+     - 71.5
+   * - 1:2 pair and mirror, 1 pF
+     - 0.65, -1.65, 3.79
+     - 0.291
+     - 62.5
+   * - 1:2 pair and mirror, 2 pF (present)
+     - 0.36, -1.34, 2.70
+     - 0.280
+     - 70.4
+
+With equal stacks the lower devices ran at 30 mV to 40 mV of drain voltage,
+in triode, and the upper devices' drain conductance leaked through. The
+wider upper devices give them 50 mV to 120 mV. Settling was then limited by
+slewing about 10 pF with 20 uA at slow_cold, so the pair and mirror became
+1:2, which doubles the output current at wake. That lowered the mirror pole,
+and a 2 pF output capacitor restores the light-load phase margin. The buffer
+has 12 MOS devices.
 
 2.3 Shared P and N drivers
 --------------------------
 
-Each capacitor group has one bbm and one set of ls_hv for both arrays. The
+Each capacitor group has one bbm and one pair of ls_hv for both arrays. The
 N array takes the complement by having its sw_ref gates swapped, so a group
 needs one code bit, not two, and the skew between the P and N plates of one
-group is zero. In power-down the entry puts the P bottom plates on VREFN and
+group is zero. The two dummies share one decoder on ``dum_n`` with the swap
+on the P side. In power-down the entry puts the P bottom plates on VREFN and
 therefore the N bottom plates on VREFP. This differs from the architecture's
 power-down table, which puts every bottom plate on VREFN, and is harmless
 because sw_top and the short close first. The ``dac_n`` outputs of sar_ctrl
@@ -122,6 +204,94 @@ lower quarter not yet on VREFP, top_n overshot below ground.
 Fix: fan-out buffers inside the core on the driver supply, buf_8 on trk_lo
 and cm_lo and buf_2 on trk_hi. The groups then turn on within 0.06 ns of each
 other, and the same conversion's lowest top plate is -0.026 V.
+
+2.6 Switch drivers rebuilt around phase_drive
+---------------------------------------------
+
+The first cut had a four-way decoder and four level shifters in most groups,
+about 1640 of the 1950 MOS devices of the converter deck. The tracking and
+VCMB switches of every group change together, so one ``phase_drive`` now
+makes the tracking phase and the reference enable non-overlapping on the
+1.2 V side (a cross-coupled NOR pair with long-channel feedback delays),
+level-shifts each phase line once and drives its gates from VDDH. A group
+keeps only its ``bbm`` for the VREFP and VREFN requests and their two
+single-output ls_hv. The deck now holds 863 MOS devices with the boundary
+cells (767 in sar_core, counted from the netlists).
+
+The first ``bbm`` interlocked VREFP and VREFN by feeding each NAND the
+other's off output. ``switch_drive`` at typical gave 0.45 ns of non-overlap
+between them against the 1 ns row, because ls_hv alone lifts a gate only
+about 0.4 ns later than it pulls one down. Each NAND now takes a slow copy of
+the other's off state from an inverter whose pmos is 4 um long, which locks
+at once and releases about 1 ns later. The same run then gave 2.19 ns between
+VREFP and VREFN and 1.99 ns between tracking and reference gates, at a
+driver delay of 3.56 ns (schematic ls_hv).
+
+2.7 sw_in_1 on-resistance at slow_cold
+--------------------------------------
+
+The first drawn run (``signoff run signoff/sar_adc_drawn.toml``, extracted)
+gave sw_in_1 6529 ohm at 1.6 V and slow_cold against the 6400 ohm that keeps
+its time constant equal to that of sw_in_16 (400 ohm for sixteen times the
+capacitance). The schematic gave the same figure. A single 0.6 um finger
+loses more to narrow-width effects than the 1.2 um fingers of sw_in_16. The
+sw_in_1 nmos is now 0.7 um, which gives 5670 ohm.
+
+2.8 supply_guard, drawable pull-up and driver-supply leakage
+------------------------------------------------------------
+
+The VDDA sense pull-up was six hv pmos of 0.15 x 100 um, outside the kit's
+width and length range. Six drawable 0.3 x 10 um devices with their gates at
+VSS would pass 0.55 uA from VDDH at fast_hot, and a poly resistor for 30 nA
+would need about 120 Mohm, more area than the DAC. The pull-up is now a
+diode-connected 0.3 x 10 um pmos that takes 0.8 V of the headroom, five
+0.3 x 10 um pmos with their gates on VDDA, and a device that shorts the diode
+once the guard is up, for 0.1 V of hysteresis. The guard draws 30.4 nA from
+VDDH at fast_hot and trips at 0.54 V to 0.68 V of VDDA over the corners.
+
+The 120 um thin-oxide header of the driver supply leaked 413 nA from VDDA at
+fast_hot in power-down, against the 150 nA budget line of the whole rail. It
+is now an sg13_hv pmos of 1000 um in 100 fingers of 10 um. It leaks 17.5 nA
+and droops vdrv by 27 mV at slow_cold when ten decoder-sized loads switch
+together, as the old header did. Figures from
+``signoff sim signoff/sar_adc.toml supply_guard`` at the three corners.
+
+2.9 sg13_hv ratings at VDDH of 3.6 V
+------------------------------------
+
+The process specification states the sg13_hv parameters for VGS up to 3.3 V
+at gate lengths of at least 0.6 um (nmos) and 0.5 um (pmos), and the kit's
+model cards set VGS_MAX at 3.0 V. The switch domain reaches 3.6 V at
+fast_hot. The following devices do not meet those conditions, and the item
+stands open in the pending list as ``hv_ratings``:
+
+- the switch nmos whose gate is driven to VDDH with the source near 0 V:
+  the sw_ref VREFN switches and the sw_in nmos at the low end of the input
+  (VGS up to 3.6 V), and the sw_ref VREFP switches (2.4 V, within both
+  figures but below the stated length); sw_cm and sw_top see 2.8 V;
+- every device of ls_hv and of the VDDH inverters in phase_drive, which
+  swing the full VDDH rail (3.6 V);
+- supply_guard's sense device, the five pull-up devices and the guard
+  drivers (3.6 V to 3.69 V across gate and drain while VDDA is absent).
+
+The switches and level shifters use the minimum lengths of 0.45 um (nmos)
+and 0.4 um (pmos), below the lengths at which the ratings are stated, for
+their on-resistance and gate load. Only supply_guard's guard drivers are
+drawn at 0.6 um and 0.5 um. The VGS of the sw_in pmos stays within 1.6 V,
+and the driver-supply header within 1.4 V.
+
+2.10 sw_in on-resistance at 85 C with VDDH at 3.0 V
+---------------------------------------------------
+
+The crossing runs (section 3 of "sar_adc runs outside CI") gave sw_in_16
+623 ohm at 1.6 V with ss devices at 85 C, 1.08 V and VDDH at 3.0 V, and
+424 ohm with ff devices at the same supplies, against the 400 ohm of the
+drawn row at the CI corners. The nmos has 1.4 V of gate drive at 1.6 V of
+input with hot mobility, and the back-biased pmos barely conducts. The
+estimated lag distortion of a full-scale Nyquist input is 0.127 LSB against
+0.1 LSB. Widening both devices about 1.6 times would load phase_drive,
+whose delay has 0.19 ns of margin at that crossing. It is not mended and is
+listed as ``crossing_sw_in_ron``.
 
 3. Simulation time
 ==================
@@ -192,17 +362,18 @@ matrix when the cold leakage conductances make its pivots small. With KLU
 The first CI run stopped the DC set at fast_hot before the first time step.
 KLU reported a singular matrix at the request node of a bbm and then at the
 internal node of the rppd bias resistor of vcm_buffer, and gmin and source
-stepping failed. The driver supply is off at time zero, so the bbm nodes have
-no path but leakage, which at fast_hot leaves pivots that KLU rejects. A
-1 Tohm shunt from every node to ground (``rshunt=1e12``) in the converter
-decks gives them a path, and the same deck then starts and runs. The shunts
-add at most 44 nA to the power-down rail sum (12300 nodes at up to 3.6 V).
+stepping failed. The first cut gave every node a 1 Tohm shunt to ground
+(``rshunt=1e12``), which hid the cause and added up to 44 nA to the
+power-down rail sum.
 
-The shunts are kept out of the sine record, which runs at typical only.
-With them, the third of its four runs stopped with "timestep too small" at
-2.23 us in CI, while the same run without them had completed. The offset
-samples keep them, because without them the operating point of the third
-mismatch sample failed in the same way as fast_hot.
+With the shunts out, the same failure came back at fast_hot, and the log
+showed the kit's rppd model warning that the voltage across its internal
+nodes exceeded its range. The resistor was one 1400 um rppd, beyond the
+kit's 1 mm limit. With two 700 um segments (2.2) the DC set at fast_hot
+completed dynamic gmin stepping and met its rows without shunts
+(``signoff sim signoff/sar_adc.toml dc_set --corner fast_hot``, 65.3 s of
+CPU per simulated us). No deck carries a shunt, and the time-zero state of
+the converter is given by the design (1.7).
 
 3.4 CI budget
 -------------
@@ -241,3 +412,103 @@ evaluated a second time as failed. The decks now take the level in the
 control block from the simulated VDDD (``0.5 * vecmax(v(vddd))``) and use
 ``find ... when``, which a short deck of known crossings read back exactly
 (50 mV and 0.1005 us).
+
+4.2 The gain ratio lands on 0.750, not on 0.74927
+-------------------------------------------------
+
+The design review expected 0.74927 from the charge balance, taking range A
+to sample on 1025 units. The DAC netlist holds 1023 binary units and one
+dummy per side, 1024 in all, so range A samples on 1024 units and range B
+on 768, and the charge balance gives 0.75000. A deck that saved the dummy's
+bottom plates confirmed that the dummies track the input in range A and
+move to VREFN (P) and VREFP (N) in the trials, and the top-plate difference
+at the first trial was 384.01 LSB steps for 0.9 V, against 384.0 from 1024
+units and 384.375 from 1025.
+
+The first cut also converted plus and minus 0.9 V, which is exactly 384
+range A LSB, so both inputs sat on decision thresholds and the residues
+added nothing. The bench now converts 0.91 V and -0.73 V, takes the LSB step
+from the top-plate change at the edge that sets bit 7 of the same
+conversion, and prints the ratio that the netlist's unit count gives beside
+the measured one. At typical it printed 0.75001 (``signoff sim
+signoff/sar_adc.toml gain --corner typical``, before the change of inputs).
+
+4.3 A 16-code sine figure measured quantiser luck
+-------------------------------------------------
+
+The first cut fitted a sine to the 16 codes and counted the residue, which
+for an ideal quantiser scatters from 60.8 dB to 65.1 dB with the record's
+phase. The figure is now the fitted signal power over one LSB squared over
+12 plus the mean square of each code against the ideal code of the same
+input.
+
+Comparing with the ideal codes of the input at the macro's pins gave
+44.6 dB, because the 1 kohm sources and the top-plate switches delay the
+sampled charge by about 2 ns, and an error of 2 LSB to 3 LSB near Nyquist is
+no converter error. The input of each conversion is now the charge on its
+plates when sw_top opens, a sine is fitted to those 16 values, and the ideal
+codes are those of the fitted sine. That gave 54.1 dB with six codes one
+step away from their ideal codes, all near a threshold and all away from
+mid-scale.
+
+Reading the top plates through the trials showed why. When the comparator
+starts to evaluate, it kicks the top plates apart by 0.3 mV to 0.6 mV in a
+direction that follows the code, and the last decision of a conversion
+whose residue is smaller than that goes the other way. In this circuit the
+effect is linear in the code, a gain of 1.00067 against the sampled charge,
+and an isolated comparator with the same plates resolves 0.05 mV whatever
+its previous decision. The converter's own gain and offset against the
+sampled sine are now fitted to the codes before the ideal codes are formed,
+as a gain or offset is no noise or distortion. The same record then gives
+61.47 dB with every code on its ideal code.
+
+4.4 Power-down entered with sw_top open
+---------------------------------------
+
+The first cut raised PD after a conversion had started tracking, so the
+first entry step found sw_top already closed and the hazard of the entry
+order was never simulated. The bench now makes two runs of a near-full-scale
+conversion (code about 998): PD at 1.00 us puts the first entry step at
+1.135 us, inside the trials with groups 9 and 8 of the P array on VREFP,
+and PD at 1.48 us puts it where the conversion would report. At typical the
+lowest top plate was 0.052 V and -0.150 V, and the rail sum 0.0163 uA
+(``signoff sim signoff/sar_adc.toml powerdown --corner typical``).
+
+5. Layout
+=========
+
+5.1 Drawn cells
+---------------
+
+The switches and the level shifter are drawn by the Magic scripts under
+``layout/`` from the kit's hv device generators. The following failures
+were met before every cell passed the kit's KLayout deck and LVS.
+
+- Metal1 area on sw_cm_1: the contact pads on 0.4 um fingers were below the
+  minimum area. Every strip now has a Metal1 pad, wider on narrow fingers.
+- Metal2 spacing: the straps assumed that the generator centres the
+  diffusion, but it centres the device with its gate contact, 0.095 um
+  off. The scripts now measure the diffusion centre and place from it.
+- Metal2 area at the ls_hv gate via stacks: each stack has a 0.3 x 0.5 um
+  Metal2 pad.
+- pSD spacing in ls_hv: the supply tie rows were moved to 1.0 um from the
+  devices.
+- Thick-oxide marker: a hierarchical GDS made Magic disagree between parent
+  and child on the thick-oxide layer, and a flat one left 0.84 um bands
+  under the 0.3 um latch nmos of ls_hv. The cells are written flat, with a
+  small substrate tie under each narrow nmos, which widens the marker and
+  ties the substrate locally.
+
+5.2 Own rule measurement
+------------------------
+
+The project measures LU.b and the wide-metal spacing rules itself
+(``scripts/rules.py``, ``make rules``). Two of its test cases pass the kit's
+deck although they break the rule as written: two facing wide lines on
+Metal1 to TopMetal2 closer than the wide-line space, because the deck
+compares the metal with its own wide part and a wide line's edge hides its
+neighbour, and an N+ strip whose far end is 20.1 um from the nearest tie,
+because the deck asks only that the strip touch the tie grown by 20 um. The
+script takes the wide edges from the outline itself and measures the
+farthest point of N+ from a tie, so it is stricter than the deck on both.
+Every drawn cell passes it.

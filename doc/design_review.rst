@@ -43,9 +43,10 @@ work that will build it.
      - serious
      - sar_ctrl closes sw_top and the short while VCMB is driven, moves the
        bottom plates, then opens sw_top and cuts the bias.
-     - ``powerdown`` bench, ``top_min_v`` at every corner (``make long``);
-       the logic-bench check of the entry order is not built yet (comes
-       with the model's self-checking bench).
+     - ``powerdown`` bench, ``top_min_v`` at every corner in CI (own row
+       ``powerdown_top_plate``), entered in the trials and at count 15; the
+       logic-bench check of the entry order is not built yet (comes with
+       the model's self-checking bench).
    * - DR-4
      - With both dummies on VREFN, the centres of codes 256, 512, 768 and 1023
        fall exactly on decision thresholds.
@@ -59,31 +60,33 @@ work that will build it.
      - serious
      - The port table separates conversion range and safe range, and the
        datasheet states the folding. An overrange detector follows later.
-     - Not built yet: the ``overrange`` run outside CI comes with the
-       datasheet work.
+     - ``overrange`` run outside CI (``make overrange``), recorded in
+       "sar_adc runs outside CI".
    * - DR-6
      - With VDDH off and VDDA on, the VREFN switches and the sw_in pmos
        connect an input to VREFN.
      - serious
      - Every switch gate is driven from VDDH through ls_hv, and supply_guard
        holds every ls_hv off while VDDA is absent.
-     - ``supply_guard`` bench (CI, every corner). The ``supply_order`` run
-       with inputs at 1.6 V is not built yet.
+     - ``supply_guard`` bench (CI, every corner) and the ``supply_order``
+       run with inputs at 1.6 V (``make supply_order``), recorded in
+       "sar_adc runs outside CI".
    * - DR-7
      - VDDD at 1.08 V against VDDA at 1.32 V leaves VDDA gates half on in
        power-down.
      - serious
      - VDDA and VDDD are one rail on two pins, and the driver supply is
        switched off in power-down.
-     - Not built yet: the ``powerdown`` crossing run comes with the
-       crossings of the corner closure.
+     - ``powerdown`` at ff, 85 C, VDDA 1.32 V and VDDD 1.27 V
+       (``make crossings``): 0.087 uA, recorded in "sar_adc runs outside
+       CI".
    * - DR-8
      - Range A inputs at 0 V and 1.6 V put the top plates at -0.2 V and 1.4 V.
      - moderate
      - Range A converts 0.2 V to 1.4 V per side, and the comparator and
        sw_top tolerate -0.2 V to 1.4 V on the top plates.
-     - ``dc_set`` prints the lowest top plate (own row ``dc_set_top_plate``).
-       The ``overrange`` run at the pin limits is not built yet.
+     - ``dc_set`` prints the lowest top plate (own row ``dc_set_top_plate``),
+       and the ``overrange`` run converts the pin limits in both ranges.
    * - DR-9
      - At slow_cold the sw_in Ron spread triples, and tracking distortion
        breaks the noise budget.
@@ -99,11 +102,8 @@ work that will build it.
      - serious
      - Three switch sizes, a 16-sample transistor sine and a measured CPU
        rate that sets record lengths.
-     - ``sine`` and ``dc_set`` print their CPU per simulated microsecond
-       (146 s to 161 s in CI), and ``.ci/run`` prints its wall time (22 min
-       on eight cores). The rate is about four times the 40 s target, so
-       gain, offset, wakeup and powerdown run outside CI (``make long``).
-       The design notes, section 3, say what was tried.
+     - Every whole-converter bench prints its CPU per simulated
+       microsecond, and ``.ci/run`` prints its wall time. See DR-22.
    * - DR-11
      - Settling, drivers and non-overlap do not fit the 28 ns CLK-high phase.
      - moderate
@@ -117,8 +117,8 @@ work that will build it.
      - serious
      - The driver supply of bbm and of the ls_hv inputs is switched off, and
        the ls_hv latches hold from VDDH.
-     - ``powerdown`` bench at every corner, each rail beside the total
-       (``make long``), and ``supply_guard`` hold check (CI).
+     - ``powerdown`` bench at every corner in CI, each rail beside the
+       total, and ``supply_guard`` hold check (CI).
 
 2. Findings of the second review
 ================================
@@ -143,16 +143,15 @@ part is not built.
      - sar_ctrl tracks during all of WAKE (sw_top closed, bottom plates on
        the inputs), so the charge is delivered before the first sample.
      - ``wakeup`` bench prints ``vcmb_first_mv`` against the settled value
-       (own row ``wakeup_vcmb``, ``make long``). It reads -0.44 mV at
-       worst (slow_cold).
+       (own row ``wakeup_vcmb``, CI, every corner).
    * - R2-2
      - An overload of VINP at 3.3 V and VINN at 0 V lifts the shorted top
        plates during tracking and puts about 2 V on the comparator gates in
        trial 1.
      - serious
-     - Not fixed. An sg13_hv clamp on VCMB during tracking is the proposed
-       fix.
-     - Still open, listed as ``overrange_clamp``.
+     - No clamp (DR-21). The safe input is the overload limit that the
+       ``overrange`` run bisects, stated in the README's port table.
+     - ``overrange`` run outside CI (DR-20).
    * - R2-3
      - Skew between capacitor groups at a DAC update can pull a top plate
        towards -0.6 V and lose charge through sw_top.
@@ -175,5 +174,103 @@ part is not built.
      - serious
      - CLK must run for 8 rising edges after PD rises (9 when PD is not
        timed to CLK) and again for release.
-     - ``powerdown`` bench stops CLK after exactly that many edges
-       (``make long``).
+     - ``powerdown`` bench stops CLK after exactly that many edges (CI,
+       every corner).
+
+3. Findings of the review of the first cut
+==========================================
+
+The first cut was read as a designer reads it at a review, and the change
+to the switch drivers was reviewed by a reviewer with only the requirements
+and the plan. The following table gives each finding with its fix and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-13
+     - The powerdown bench raised PD after tracking had started, so the
+       entry never ran with sw_top open.
+     - serious
+     - Two PD timings on a near-full-scale conversion: the first entry
+       step inside the trials, and at count 15.
+     - ``powerdown`` bench, own row ``powerdown_top_plate`` at every
+       corner (CI). A copy with the first entry step deleted is not run
+       yet; it comes with the logic fault.
+   * - DR-14
+     - A 16-code sine figure measures quantiser luck.
+     - serious
+     - SNDR from the fitted signal power over LSB squared over 12 plus the
+       mean square of the code error against the ideal codes of the
+       sampled input, after the converter's gain and offset (design notes,
+       4.3).
+     - ``sine`` bench (CI, typical) and tcltests ``sndr-*`` and
+       ``line-*`` of known answer.
+   * - DR-15
+     - The gain ratio lands on the integer-code ratio.
+     - moderate
+     - Inputs off the code grid, the LSB step from a trial edge of the same
+       conversion, and the netlist's ratio printed beside it. The netlist
+       holds 1024 units a side, so its charge balance gives 0.75000, not
+       0.74927 (design notes, 4.2).
+     - ``gain`` bench at every corner (CI), tcltests ``units-netlist``,
+       ``gain-netlist`` and ``gain-charge-balance``.
+   * - DR-16
+     - No wire loads on the gate nets and phase lines.
+     - serious
+     - One estimate per net class with its basis, typed out with the core
+       by ``scripts/gen_core.tcl``, and the same estimates in the block
+       benches.
+     - ``dc_set_top_plate``, ``switch_delay`` and ``switch_nonoverlap`` at
+       every corner (CI).
+   * - DR-17
+     - switch_drive loaded each shifter with one array of two.
+     - moderate
+     - The bench loads the shifters and phase lines with both arrays'
+       switches and the route estimates.
+     - ``switch_nonoverlap`` and ``switch_delay`` at every corner (CI).
+   * - DR-18
+     - The supply_guard pull-up stack and the vcm_buffer rppd were outside
+       the kit's model and PCell range.
+     - moderate
+     - A drawable pull-up of one diode and five gated hv pmos, and two
+       700 um rppd segments (design notes, 2.2 and 2.8).
+     - ``supply_guard`` and ``vcm`` at every corner (CI); ``powerdown``
+       at every corner (CI).
+   * - DR-19
+     - The ratioed level shifter was never run with VDDA and VDDH apart.
+     - moderate
+     - Both pairings added to the crossings.
+     - ``make crossings``: ``switch_drive`` and ``supply_guard`` at both
+       pairings, slow and fast, all rows met.
+   * - DR-20
+     - An overload on one input overstresses the comparator input.
+     - serious
+     - The safe input is the overload limit that the overrange run
+       measures, stated in the README.
+     - ``make overrange``, recorded in "sar_adc runs outside CI".
+   * - DR-21
+     - A VCMB clamp has a 0.25 V window and conducts in power-down.
+     - moderate
+     - No clamp. DR-20 sets the safe input instead.
+     - Nothing to build.
+   * - DR-22
+     - 40 s per simulated us does not follow from 900 devices.
+     - serious
+     - 863 MOS devices in the converter deck, stiff supplies in the harness
+       and no shunts.
+     - The CPU per simulated us of each converter bench and CI's wall
+       time, recorded in the README.
+   * - DR-23
+     - A fixed-seed run that stops fails CI on every landing.
+     - moderate
+     - The causes found (design notes, 1.3, 1.6, 1.7 and 3.3), and a run
+       that still stops is rerun once with gear at reltol 1e-4, which the
+       bench prints as ``reruns``.
+     - The offset rows with all 20 samples (CI).

@@ -62,6 +62,8 @@ proc converter::deck {name title body} {
         "" \
         "* Trapezoidal integration at reltol 1e-3 keeps the whole converter within" \
         "* the run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB." \
+        "* Every run starts from 0 V on every node with the supplies on (uic), as at" \
+        "* power-up, because KLU finds the operating point singular at slow_cold." \
         ".option method=trap reltol=1e-3" \
         "" $body ".end" ""] \n]
 }

@@ -61,7 +61,7 @@ vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)
 vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
 vpd     pd_s    0 0
 
-.tran 5n ${stop}u
+.tran 5n ${stop}u uic
 .control
 save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(drdy)
 + v(xcore.top_p) v(xcore.top_n)

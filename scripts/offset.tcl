@@ -21,7 +21,7 @@ vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)
 vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
 vpd     pd_s    0 0
 
-.tran 5n 2.68u
+.tran 5n 2.68u uic
 .control
 save $vectors
 run

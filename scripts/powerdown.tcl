@@ -34,7 +34,7 @@ vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n $pulses)
 vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
 vpd     pd_s    0 pwl(0 0 ${pd}u 0 ${edge}u {vdd})
 
-.tran 5n ${to}u
+.tran 5n ${to}u uic
 .control
 save i(vvdda) i(vvddh) i(vvrefp) i(vvcm) i(vvddd) v(xcore.top_p) v(xcore.top_n) v(drv_en) v(vddd)
 run

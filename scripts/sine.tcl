@@ -54,7 +54,7 @@ vrange  range_s 0 0
 vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
 vpd     pd_s    0 0
 
-.tran 5n $tstop
+.tran 5n $tstop uic
 .control
 save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(drdy)
 + $plates i(vvdda) i(vvddh) i(vvrefp) i(vvcm)

@@ -22,7 +22,7 @@ vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)
 vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
 vpd     pd_s    0 pwl(0 {vdd} 0.6u {vdd} 0.6001u 0)
 
-.tran 5n 4.25u
+.tran 5n 4.25u uic
 .control
 save $vectors v(sample) v(xcore.vcmb)
 run

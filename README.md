@@ -5,9 +5,11 @@ the diagnostic monitor of an optical-link transceiver. It samples 3.3 V-domain
 sense signals on the bottom plates of a cap_cmim DAC through sg13_hv switches,
 and gives two input ranges by input sampling scaling: range A (plus or minus
 1.2 V differential) samples on the whole array, range B (plus or minus 1.6 V)
-on the upper three quarters with the rest held at VCM. This is the first cut:
-every block is hand-written SPICE on the kit's devices, simulated as a
-schematic with estimated wire loads. Nothing is drawn yet.
+on the upper three quarters with the rest held at VCM. Every block is
+hand-written SPICE on the kit's devices. The sampling and range-select
+switches and the level shifter are drawn by Magic scripts and simulated as
+their capacitance-only extraction. The rest is simulated as a schematic with
+estimated wire loads.
 
 ## 1. Block diagram
 
@@ -20,14 +22,18 @@ schematic with estimated wire loads. Nothing is drawn yet.
                                         │       │                    SR latch)    │
  VINN ──── (mirror of the P side) ── cdac_n ───┴──── top_n ──────────┘            ▼
                                                                                sar_ctrl ◄── CLK RST_N PD RANGE
-   every switch gate ◄── ls_hv (to VDDH) ◄── bbm (one per group) ◄── codes ───┘   │
-                           ▲                    ▲                                 ▼
-                      supply_guard ──── driver supply                       DATA[9:0] DRDY
+   reference gates ◄── ls_hv (to VDDH) ◄── bbm (one per group) ◄── codes ─┤        │
+   tracking gates  ◄── phase_drive (ls_hv and VDDH buffers) ◄── phases ───┘        ▼
+                           ▲                                                 DATA[9:0] DRDY
+                      supply_guard ──── driver supply
 ```
 
 The P array follows the SAR code and the N array its complement. One bbm and
-one set of ls_hv serve a capacitor group of both arrays, with the N array's
-reference gates swapped.
+one pair of ls_hv serve a capacitor group of both arrays, with the N array's
+reference gates swapped. The input and VCMB switches of every group share
+the phase lines of phase_drive, which makes them and the reference enable
+non-overlapping. The converter deck holds 863 MOS devices, boundary cells
+included.
 
 ## 2. Results
 
