@@ -104,6 +104,40 @@ with sw_top closed and the driver supply on, so ``sample`` now resets high
 (it was low in the first cut, which did not match E3). The operating point
 of every converter deck then completes by source stepping, with no shunt.
 
+1.8 Operating point at slow_cold and under mismatch
+---------------------------------------------------
+
+With the reset state of 1.7, the first full CI rehearsal found the operating
+point at typical and fast_hot by dynamic gmin stepping, but at slow_cold KLU
+reported a singular matrix at ``gp_d`` and at internal source nodes of the
+extracted ls_hv devices, gmin and source stepping failed, and ngspice's
+transient operating point ran for more than ten minutes of CPU without an
+answer. The same deck with the Sparse solver found its operating point at
+once, so the nodes have DC paths and the fault is KLU's pivoting at cold,
+where the off devices' conductances are tiny. Offset sample 9 failed the
+same way at typical, at the internal node of a bias resistor segment.
+
+Every converter run now starts from 0 V on every node with the supplies on
+(``uic``), as at power-up, and needs no operating point. The reset and wake
+that precede the first conversion leave 0.7 us for the analog to settle. The
+DC set at slow_cold then ran its first conversion at 53 s of CPU per
+simulated us with the right code, and the gain bench met its row at all
+three corners.
+
+Offset sample 18 stopped with "timestep too small" at 1.292 us under
+trapezoidal integration, as it did in the first cut at 1.29 us. In the
+second rehearsal sample 17 stopped at 1.417 us on ``vdda`` and one DC-set
+run at fast_hot at 1.542 us. All three times are CLK falling edges, where
+the comparator starts to evaluate. The top plates of sample 18 differ by
+71 mV at that trial, so the comparator is not near balance, and ngspice
+records no cause. Taking the decoupling capacitors off the supplies did not
+help. With ``xmu=0.4``, which damps the trapezoidal rule slightly, sample 18
+and the DC-set run went through at trapezoidal 1e-3, and every converter
+run now uses it. Their gear reruns had cost 266 s and 115 s of CPU per
+simulated us. Sample 18 gave codes 512 and 512 under gear and 511 and 512
+with xmu 0.4, because its first decision is taken with 0.14 mV across the
+comparator.
+
 2. Analog blocks
 ================
 

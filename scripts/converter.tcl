@@ -3,9 +3,11 @@
 #-------------------------------------------------------------------------------
 
 namespace eval converter {
-    variable root [pwd]
-    variable dir  ""
-    variable rows {}
+    variable root    [pwd]
+    variable dir     ""
+    variable rows    {}
+    variable options ".option method=trap reltol=1e-3 xmu=0.4"
+    variable retry   ".option method=gear reltol=1e-4"
 }
 
 proc converter::write_file {path text} {
@@ -49,6 +51,7 @@ proc converter::setup {} {
 proc converter::deck {name title body} {
     variable root
     variable dir
+    variable options
     global env
     set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
     write_file [file join $dir $name.sp] [join [list \
@@ -64,7 +67,9 @@ proc converter::deck {name title body} {
         "* the run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB." \
         "* Every run starts from 0 V on every node with the supplies on (uic), as at" \
         "* power-up, because KLU finds the operating point singular at slow_cold." \
-        ".option method=trap reltol=1e-3" \
+        "* xmu 0.4 damps the trapezoidal rule slightly, since undamped it stopped" \
+        "* some runs as the comparator started to evaluate." \
+        $options \
         "" $body ".end" ""] \n]
 }
 
@@ -105,13 +110,15 @@ proc converter::start {names urgent} {
 # bench.
 proc converter::run {names {urgent {}}} {
     variable dir
+    variable options
+    variable retry
     set stopped [start $names $urgent]
     foreach name $stopped {
         puts "note: run $name stopped, rerun with gear at reltol 1e-4"
         file rename -force [file join $dir $name.log] [file join $dir $name.stopped.log]
         file rename -force [file join $dir $name.cpu] [file join $dir $name.stopped.cpu]
         set deck [read_file [file join $dir $name.sp]]
-        set deck [string map {".option method=trap reltol=1e-3" ".option method=gear reltol=1e-4"} $deck]
+        set deck [string map [list $options $retry] $deck]
         write_file [file join $dir $name.sp] $deck
     }
     if {[llength $stopped]} {

@@ -70,8 +70,10 @@ set logs [converter::run $names]
 #-------------------------------------------------------------------------------
 # Figures
 #-------------------------------------------------------------------------------
-# The rail sum is that of the analog and reference rails and VDDH. VDDD is
-# printed beside it. The worst of the two timings is the figure.
+# The rail sum is that of the analog and reference rails and VDDH, each
+# counted by its magnitude, as VCM returns a little current through the
+# buffer's input. VDDD is printed beside it. The worst of the two timings is
+# the figure.
 
 set currents {}
 set tops {}
@@ -85,7 +87,7 @@ foreach {timing pd pulses from to} $timings {
         set value [converter::figure $log ${rail}_na]
         puts [format "%s_%s_na = %.2f" $timing $rail $value]
         if {$rail ne "vddd"} {
-            set sum [expr {$sum + $value}]
+            set sum [expr {$sum + abs($value)}]
         }
     }
     lappend currents [expr {$sum * 1e-3}]

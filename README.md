@@ -70,13 +70,32 @@ are described in "sar_adc long converter runs". The design review and the design
 ## 3. Use
 
     make            # one typical conversion run: the DC set at typical
-    make check      # tcltests, then signoff run on every configuration in signoff/
+    make check      # tcltests, signoff run on every configuration in signoff/, own rule script
+    make layout     # the drawn cells, GDS in build/layout
+    make rules      # LU.b and wide-metal spacing measured on every drawn cell
 
-`make long` runs the gain, offset, wakeup and powerdown benches at every
-corner they name, outside CI. `make CORNER=slow_cold` runs the DC set at
-another corner.
+`make CORNER=slow_cold` runs the DC set at another corner. The runs outside
+CI are `make crossings`, `make overrange` and `make supply_order`. Their
+results are recorded in "sar_adc runs outside CI".
 
 ## 4. Integration
+
+The macro's ports follow. Digital inputs and outputs are 1.2 V levels.
+
+| Port | Dir | Description |
+|---|---|---|
+| VINP, VINN | in | differential input from a 1 kOhm source per side, converted from 0.2 V to 1.4 V (range A) or 0 V to 1.6 V (range B) |
+| VREFP, VREFN | in | 1.2 V and 0 V references |
+| VCM | in | 0.8 V common-mode reference, high impedance |
+| VDDA, VDDD | supply | one 1.2 V rail (1.08 V to 1.32 V) on two pins, within 50 mV of each other |
+| VDDH | supply | switch domain, 3.0 V to 3.6 V |
+| VSS | supply | one ground for every domain |
+| CLK | in | 16 MHz conversion clock, 16 cycles a conversion, duty cycle 45 % to 55 % |
+| RST_N | in | asynchronous reset, active low |
+| PD | in | power-down, active high, synchronised inside |
+| RANGE | in | 0 selects range A, 1 selects range B |
+| DATA[9:0] | out | offset-binary result, held until the next DRDY |
+| DRDY | out | high for one CLK cycle when DATA is new |
 
 The following rules hold for the host until the datasheet exists.
 
@@ -84,13 +103,17 @@ The following rules hold for the host until the datasheet exists.
 |---|---|
 | CLK keeps running for 9 rising edges after PD rises, and runs again before PD falls | sar_ctrl synchronises PD and clocks the power-down entry, which ends with the driver supply off after the 8th edge (a 9th covers PD inside the setup window of the first) |
 | RANGE is set at least one CLK cycle before the conversion that uses it | RANGE is taken at the first edge of each conversion and during wake-up |
-| VINP and VINN stay within 0.2 V to 1.4 V (range A) or 0 V to 1.6 V (range B) for a valid code | beyond that the code clips, and past about 0.5 V beyond full scale a top plate reaches the sw_top junction and the code folds back (no overrange detector yet) |
+| VINP and VINN stay within the safe input of the table below | beyond it a top plate pushes the comparator's thin-oxide input past 1.6 V, and past about 0.5 V beyond full scale the code folds back into the range (there is no overrange detector) |
+| No input exceeds 0.3 V while VDDH is off | the input sources are on the VDDH domain |
 | VDDA and VDDD come from one rail | the power-down current assumes no half-on gates between the two |
+
+SAFE_INPUT_TABLE
 
 ## 5. Tools
 
 The build needs Icarus Verilog 13, Yosys, ngspice 45 with the kit's OSDI
-models, tclsh and make, and the IHP SG13G2 PDK under `PDK_ROOT`. Sign-off
+models, Magic, tclsh, make, a Python with the klayout module in `PYTHON_EXE`,
+and the IHP SG13G2 PDK under `PDK_ROOT`. Sign-off
 needs the `signoff` command on `PATH`. Only a run of `signoff` whose last line
 is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the
 run ends with `SIGNOFF OPEN`.
