@@ -37,35 +37,35 @@ included.
 
 ## 2. Results
 
-The following table gives the figures of the first cut. Every figure comes
-from the schematic. "CI" is `make check` on a clean clone, whose whole run
-took 22 minutes on eight cores (1331 s); "make long" is the run of the
-benches that are too long for CI.
+The following table gives the figures of the CI run of commit CIREF, the
+whole of `.ci/run` on a clean clone, which took WALL minutes on eight cores.
+Every figure comes from the transistors: the schematic with estimated wire
+loads, and the drawn switches and level shifter as their capacitance-only
+extraction. The offset rows take 20 fixed-seed mismatch samples at typical.
 
-| Figure | Limit | Typical | slow_cold | fast_hot | Run |
+| Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| SNDR, 16-sample sine at 7/16 of 1 MS/s, range A (dB) | at least 56 | 68.0 | | | CI, `sine` |
-| Power at 1 MS/s (uW) | at most 250 | 104.1 | | | CI, `sine` |
-| of which VDDA, VDDH, VREFP, VCM (uW) | | 24.6, 42.7, 9.6, 0.0 | | | CI, `sine` |
-| of which VDDD, synthesised sar_ctrl (uW) | | 27.3 | | | CI, `sine` |
-| DC-set error, both ranges (LSB) | at most 2 | 0 | 0 | 0 | CI, `dc_set` |
-| Lowest top plate in the DC set (V) | at least -0.3 | -0.067 | -0.102 | -0.045 | CI, `dc_set` |
-| VCM buffer phase margin, lightest and heaviest DAC load (deg) | at least 60 | 85.2, 95.5 | 85.7, 94.5 | 84.4, 96.1 | CI, `vcm` |
-| VCMB within 5 mV after power-down release (us) | at most 0.5 | 0.36 | 1.00 (missed) | 0.17 | CI, `vcm` |
-| Driver delay, non-overlap included (ns) | at most 6 | 3.23 | 3.88 | 2.91 | CI, `switch_drive` |
-| Non-overlap at the switch gates (ns) | at least 1 | 2.11 | 2.41 | 1.98 | CI, `switch_drive` |
-| Comparator decision at 0.25 LSB (ns) | at most 15 | 0.82 | 1.39 | 0.64 | CI, `comparator` |
-| CPU per simulated us, DC set (s) | 40 (budget) | 147 | 161 | 146 | CI, `dc_set` |
-| CPU per simulated us, sine record (s) | 40 (budget) | 153 | | | CI, `sine` |
-| Gain ratio, range B to range A | 0.74625 to 0.75375 | 0.750008 | 0.750013 | 0.750046 | make long, `gain` |
-| Offset, range A and B, mean plus and minus 3 sigma, 19 of 20 samples (LSB) | within 10 | -4.38 to 3.49 | | | make long, `offset` (one sample failed) |
-| Wake-up to a valid code (us) | at most 2 | 1.57 | 1.57 | 1.57 | make long, `wakeup` |
-| Power-down current (uA) | at most 1 | 0.043 | 0.037 | 0.501 | make long, `powerdown` |
+ROWS
 
-Open items, unmet figures and the parts not built yet (the drawn switches,
-the real-number model, the logic flow and the datasheet) are listed with
-their reasons in `signoff/pending`, which CI prints. The make long figures
-are described in "sar_adc long converter runs". The design review and the design notes are in `doc/`.
+The whole-converter deck holds 863 MOS devices. Each converter bench prints
+its CPU per simulated microsecond, which the following table gives for the
+same run. The runs share the cores with up to four times as many others,
+which costs about a quarter of the rate.
+
+| Bench | Simulated per corner (us) | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+CPUROWS
+
+The drawn cells pass the kit's DRC and LVS in `signoff/sar_adc_drawn.toml`,
+which ends SIGNOFF PASS, with one row on each cell alone at every corner.
+The project's own measurement of LU.b and the wide-metal spacing rules
+passes on every drawn cell. `signoff run signoff/sar_adc.toml` ends SIGNOFF
+OPEN: the real-number model, the logic bench and flow, the datasheet and
+their faults are not built yet, and stand in `signoff/pending` with the
+open items `hv_ratings` and `crossing_sw_in_ron`. The design review, the
+design notes and the runs outside CI are in `doc/`.
+
+![drawn cells](doc/drawn_cells.png)
 
 ## 3. Use
 
