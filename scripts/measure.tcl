@@ -10,15 +10,21 @@ namespace eval measure {
 # Reading simulator output
 #-------------------------------------------------------------------------------
 
-# Rows of numbers from an ngspice wrdata file. Every row must hold exactly
-# columns numbers; a short, long or non-numeric row is an error, not a skip.
-proc measure::read_table {path columns} {
+# Whole text of a file that must be readable.
+proc measure::read_text {path} {
     if {![file readable $path]} {
         error "measure: cannot read $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Rows of numbers from an ngspice wrdata file. Every row must hold exactly
+# columns numbers; a short, long or non-numeric row is an error, not a skip.
+proc measure::read_table {path columns} {
+    set text [read_text $path]
 
     set rows {}
     set lineNumber 0
@@ -295,12 +301,7 @@ proc measure::lsb_step {before after weight} {
 # Units of each bottom-plate group in a DAC netlist, as a dict of net name
 # to count. Every cap_cmim instance is one unit.
 proc measure::dac_units {path} {
-    if {![file readable $path]} {
-        error "measure: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set units {}
     foreach line [split $text \n] {
         if {[regexp {^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s} $line -> top bottom]} {
