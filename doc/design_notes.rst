@@ -131,12 +131,13 @@ run at fast_hot at 1.542 us. All three times are CLK falling edges, where
 the comparator starts to evaluate. The top plates of sample 18 differ by
 71 mV at that trial, so the comparator is not near balance, and ngspice
 records no cause. Taking the decoupling capacitors off the supplies did not
-help. With ``xmu=0.4``, which damps the trapezoidal rule slightly, sample 18
-and the DC-set run went through at trapezoidal 1e-3, and every converter
-run now uses it. Their gear reruns had cost 266 s and 115 s of CPU per
-simulated us. Sample 18 gave codes 512 and 512 under gear and 511 and 512
-with xmu 0.4, because its first decision is taken with 0.14 mV across the
-comparator.
+help. With ``xmu=0.4``, which damps the trapezoidal rule, sample 18 and the
+DC-set run went through, but the third rehearsal then read the centres of
+codes 256, 512 and 768 one code low in both ranges at fast_hot, where the
+undamped rule and gear read them right, and sample 3 stopped at 1.542 us
+instead. The damping was dropped. A run that stops is rerun with gear at
+reltol 1e-4, at 115 s to 266 s of CPU per simulated us, and its bench
+prints ``reruns = 1``.
 
 2. Analog blocks
 ================

@@ -6,7 +6,7 @@ namespace eval converter {
     variable root    [pwd]
     variable dir     ""
     variable rows    {}
-    variable options ".option method=trap reltol=1e-3 xmu=0.4"
+    variable options ".option method=trap reltol=1e-3"
     variable retry   ".option method=gear reltol=1e-4"
 }
 
@@ -67,8 +67,6 @@ proc converter::deck {name title body} {
         "* the run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB." \
         "* Every run starts from 0 V on every node with the supplies on (uic), as at" \
         "* power-up, because KLU finds the operating point singular at slow_cold." \
-        "* xmu 0.4 damps the trapezoidal rule slightly, since undamped it stopped" \
-        "* some runs as the comparator started to evaluate." \
         $options \
         "" $body ".end" ""] \n]
 }
