@@ -53,6 +53,50 @@ netlists:
 conversion: logic
 	signoff sim $(SIGNOFF_CONFIG) dc_set --corner $(CORNER)
 
+# Runs outside CI
+# Each target keeps the bench output of every corner in its log under
+# build/outside_ci. The overload limit is bisected in each range at the
+# corner whose pin-limit cases put the most voltage on a thin-oxide device.
+OUTSIDE_CONFIG := sweeps/outside_ci.toml
+OUTSIDE_LOGS   := build/outside_ci
+
+.PHONY: overrange supply_order
+
+overrange: logic layout
+	mkdir -p $(OUTSIDE_LOGS)
+	@log=$(OUTSIDE_LOGS)/overrange.log; : > $$log; \
+	for corner in $(CORNERS); do \
+	  out=build/work/overrange_$$corner; \
+	  signoff sim $(OUTSIDE_CONFIG) overrange --corner $$corner --out $$out >> $$log 2>&1; status=$$?; \
+	  cp $$out/spec/overrange/$$corner/command.log $(OUTSIDE_LOGS)/overrange_$$corner.log; \
+	  cat $(OUTSIDE_LOGS)/overrange_$$corner.log >> $$log; \
+	  if [ $$status -ne 0 ]; then cat $$log; exit 1; fi; \
+	done; \
+	for range in a b; do \
+	  corner=$$(tclsh scripts/pick_corner.tcl pin_lv_max_$${range}_v \
+	    $(foreach corner,$(CORNERS),$(corner)=$(OUTSIDE_LOGS)/overrange_$(corner).log)) || exit 1; \
+	  echo "range $$range: overload limit at $$corner" >> $$log; \
+	  out=build/work/overrange_limit_$$range; \
+	  signoff sim -D limit_ranges=$$(echo $$range | tr a-z A-Z) $(OUTSIDE_CONFIG) overrange \
+	    --corner $$corner --out $$out >> $$log 2>&1; status=$$?; \
+	  cp $$out/spec/overrange/$$corner/command.log $(OUTSIDE_LOGS)/overrange_limit_$$range.log; \
+	  cat $(OUTSIDE_LOGS)/overrange_limit_$$range.log >> $$log; \
+	  if [ $$status -ne 0 ]; then cat $$log; exit 1; fi; \
+	done; \
+	cat $$log
+
+supply_order: logic layout
+	mkdir -p $(OUTSIDE_LOGS)
+	@log=$(OUTSIDE_LOGS)/supply_order.log; : > $$log; \
+	for corner in typical fast_hot; do \
+	  out=build/work/supply_order_$$corner; \
+	  signoff sim $(OUTSIDE_CONFIG) supply_order --corner $$corner --out $$out >> $$log 2>&1; status=$$?; \
+	  cp $$out/spec/supply_order/$$corner/command.log $(OUTSIDE_LOGS)/supply_order_$$corner.log; \
+	  cat $(OUTSIDE_LOGS)/supply_order_$$corner.log >> $$log; \
+	  if [ $$status -ne 0 ]; then cat $$log; exit 1; fi; \
+	done; \
+	cat $$log
+
 # Checks
 test:
 	tclsh tests/all.tcl
