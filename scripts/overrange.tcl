@@ -15,6 +15,7 @@ set limit    1.6
 set common   0.8
 set errorMax 2.0
 set stop     2.70
+set settled  0.30
 
 # Thin-oxide blocks of the deck. An overload reaches thin oxide only through
 # the top plates and VCMB, so the overload limit is judged on the comparator
@@ -62,14 +63,17 @@ puts "terminal pairs = [llength $pairs]"
 # an input at VDDH. Conversion 0 samples the overload at 0.95 us. The inputs
 # step to the in-range point at 1.64 us, after its report, and conversion 1
 # reports at 2.635 us.
+# Maxima are taken from 0.30 us on. With trap integration the start from
+# the pseudo operating point rings, and put a top plate at -0.71 V 6 ns
+# into a slow_cold run that gear started cleanly.
 
 proc write_deck {name title range plus minus} {
-    global vdd nextCode common stop saved pairs
+    global vdd nextCode common stop settled saved pairs
     set input [measure::code_centre [dict get $nextCode $range] $range]
     set nextPlus  [format %.5f [expr {$common + $input / 2.0}]]
     set nextMinus [format %.5f [expr {$common - $input / 2.0}]]
     set level [expr {$range eq "A" ? 0 : $vdd}]
-    set stress [join [stress::control_lines $pairs] \n]
+    set stress [join [stress::control_lines $pairs ${settled}e-6] \n]
     set vectors [join $saved]
     set records [converter::record_vectors]
     converter::deck $name $title [subst -nocommands {
@@ -85,10 +89,10 @@ vpd     pd_s    0 0
 save $vectors
 run
 wrdata ${name}_codes.txt $records
-meas tran top_min_p min v(xcore.top_p)
-meas tran top_min_n min v(xcore.top_n)
-meas tran top_max_p max v(xcore.top_p)
-meas tran top_max_n max v(xcore.top_n)
+meas tran top_min_p min v(xcore.top_p) from=${settled}u
+meas tran top_min_n min v(xcore.top_n) from=${settled}u
+meas tran top_max_p max v(xcore.top_p) from=${settled}u
+meas tran top_max_n max v(xcore.top_n) from=${settled}u
 let top_min = min(top_min_p, top_min_n)
 let top_max = max(top_max_p, top_max_n)
 echo "top_min_v = \$&top_min"

@@ -205,10 +205,14 @@ proc stress::vector {net} {
     expr {$net eq "0" ? "0" : "v($net)"}
 }
 
-# ngspice control lines that measure the largest voltage of each pair over
-# the whole run, printed as pair_INDEX = value at= time. One scratch vector
-# is reused, so memory does not grow with the number of pairs.
-proc stress::control_lines {pairs} {
+# ngspice control lines that measure the largest voltage of each pair from
+# a time in seconds to the end of the run, printed as pair_INDEX = value
+# at= time. One scratch vector is reused, so memory does not grow with the
+# number of pairs.
+proc stress::control_lines {pairs from} {
+    if {![string is double -strict $from] || $from < 0} {
+        error "stress: '$from' is not a start time"
+    }
     set lines {}
     set index 0
     foreach pair $pairs {
@@ -218,7 +222,7 @@ proc stress::control_lines {pairs} {
         } else {
             lappend lines "let stress = abs([vector $first] - [vector $second])"
         }
-        lappend lines "meas tran pair_$index max stress"
+        lappend lines "meas tran pair_$index max stress from=$from"
         incr index
     }
     return $lines

@@ -66,8 +66,12 @@ test pairs-labels {each terminal pair of a device is labelled} -body {
 } -result {{dg dn gn} {ds 0 dn} {db 0 dn} {gs 0 gn} {gb 0 gn}}
 
 test control-ground {ground is the number 0, other nets are vectors} -body {
-    stress::control_lines {{0 q} {q x}}
-} -result {{let stress = abs(v(q))} {meas tran pair_0 max stress} {let stress = abs(v(q) - v(x))} {meas tran pair_1 max stress}}
+    stress::control_lines {{0 q} {q x}} 3e-7
+} -result {{let stress = abs(v(q))} {meas tran pair_0 max stress from=3e-7} {let stress = abs(v(q) - v(x))} {meas tran pair_1 max stress from=3e-7}}
+
+test control-start {a start time that is not a number fails} -body {
+    stress::control_lines {{0 q}} 0.3u
+} -returnCodes error -match glob -result {*not a start time*}
 
 test nets-saved {ground is not saved} -body {
     stress::nets {{0 q} {q x}}
