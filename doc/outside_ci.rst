@@ -205,3 +205,94 @@ corners, is missed at two crossings.
 
 The miss at 85 C with VDDH at 3.0 V is described in the design notes,
 section 2.10, and is listed as ``crossing_sw_in_ron``.
+
+3. Overrange
+============
+
+``make overrange`` converts, in each range and at each corner, one input at
+0 V and at VDDH with the other at 0.8 V, and the pin limits (one input at
+1.6 V and the other at 0 V, both ways), each followed by an in-range
+conversion of the code centre nearest 0.1 V. It prints the codes and the
+largest voltage between any two terminals of every sg13_lv device, from a
+flattened netlist, and judges the overload on the comparator and
+vcm_buffer, the only thin-oxide blocks that an input reaches. The figures
+below come from one run on commit 44ba78e, before the reset state of the
+design notes, section 1.7, and before the converter runs started from
+power-up. The bisection of the overload limit was started and not
+finished, so the limit is not recorded, and the safe input in the README is
+the pin limits, which these runs cover.
+
+The following table gives range A. The in-range conversion after every case
+read its ideal code (554) at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code, typical, slow_cold, fast_hot
+     - Comparator and buffer, largest (V)
+     - Whole deck, largest (V)
+   * - VINP 0 V, VINN 0.8 V
+     - 169, 170, 170
+     - 1.425, 1.370, 1.490
+     - 1.781, 1.643, 1.875
+   * - VINP at VDDH, VINN 0.8 V
+     - 1023, 511, 896
+     - 2.832, 2.507, 3.158
+     - 2.832, 2.507, 3.158
+   * - VINP 1.6 V, VINN 0 V
+     - 1023, 1023, 1023
+     - 1.444, 1.371, 1.543
+     - 1.780, 1.643, 1.872
+   * - VINP 0 V, VINN 1.6 V
+     - 0, 0, 0
+     - 1.406, 1.370, 1.520
+     - 1.780, 1.643, 1.872
+
+The following table gives range B, where the in-range conversion read 544
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code, typical, slow_cold, fast_hot
+     - Comparator and buffer, largest (V)
+     - Whole deck, largest (V)
+   * - VINP 0 V, VINN 0.8 V
+     - 255, 255, 255
+     - 1.365, 1.313, 1.483
+     - 1.780, 1.661, 1.894
+   * - VINP at VDDH, VINN 0.8 V
+     - 1023, 1023, 768
+     - 2.294, 2.012, 2.568
+     - 2.294, 2.012, 2.568
+   * - VINP 1.6 V, VINN 0 V
+     - 1023, 1023, 1023
+     - 1.366, 1.270, 1.474
+     - 1.781, 1.646, 1.894
+   * - VINP 0 V, VINN 1.6 V
+     - 0, 0, 0
+     - 1.425, 1.296, 1.472
+     - 1.781, 1.646, 1.894
+
+Three findings stand out. An input at VDDH folds back into the range at
+slow_cold and fast_hot (511 and 896 in range A, 768 in range B at fast_hot)
+and puts 2.0 V to 3.2 V on the comparator's input devices, as DR-5 and
+DR-20 expect; the input must stay below the overload limit, which is not
+yet measured. At the pin limits the comparator and buffer stay within
+1.55 V. In every case, whatever the input, thin-oxide devices of bbm reach
+1.64 V to 1.89 V and those of phase_drive up to 1.83 V at fast_hot, above
+the 1.6 V of the kit's model limits. Their nodes drive the input gates of
+ls_hv, whose latch swings the full VDDH, so coupling through those gates is
+the likely cause. It is not analysed yet and is listed as ``lv_overshoot``.
+
+4. Supply order
+===============
+
+``make supply_order`` brings the supplies up in both orders with the inputs
+at 1.6 V, at typical and fast_hot, and prints the current out of each
+input, from VREFP into VREFN, and every switch gate while a supply is
+missing. It has tcltests of its measurement procedures and has not been
+run to completion, so no result is recorded, and the item is listed as
+``supply_order_run``.

@@ -136,7 +136,17 @@ The following rules hold for the host until the datasheet exists.
 | No input exceeds 0.3 V while VDDH is off | the input sources are on the VDDH domain |
 | VDDA and VDDD come from one rail | the power-down current assumes no half-on gates between the two |
 
-SAFE_INPUT_TABLE
+The safe input follows. The overload limit above the pin limits has not
+been measured yet (pending row `overrange_limit`), so the safe input is the
+pin range, which the overrange runs cover: at the pin limits the comparator
+and buffer devices stay within 1.55 V at every corner and the next
+conversion is right ("sar_adc runs outside CI", section 3).
+
+| Input | Range A | Range B |
+|---|---|---|
+| Converted | 0.2 V to 1.4 V per side | 0 V to 1.6 V per side |
+| Safe, code clips or folds, next conversion right | 0 V to 1.6 V per side | 0 V to 1.6 V per side |
+| Overstress | an input at VDDH puts up to 3.2 V on the comparator's thin oxide and folds the code back into the range | up to 2.6 V, folds at fast_hot |
 
 ## 5. Tools
 
