@@ -91,7 +91,8 @@ The project's own measurement of LU.b and the wide-metal spacing rules
 passes on every drawn cell. `signoff run signoff/sar_adc.toml` ends SIGNOFF
 OPEN: the real-number model, the logic bench and flow, the datasheet and
 their faults are not built yet, and stand in `signoff/pending` with the
-open items `hv_ratings` and `crossing_sw_in_ron`. The design review, the
+open items `hv_ratings`, `crossing_sw_in_ron`, `lv_overshoot`,
+`overrange_limit` and `supply_order_run`. The design review, the
 design notes and the runs outside CI are in `doc/`.
 
 ![drawn cells](doc/drawn_cells.png)
