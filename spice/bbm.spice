@@ -10,7 +10,7 @@
 .subckt bbm ref_en bit p_on p_off n_on n_off vdrv vss
 
 * bit complement
-xpbit     bit_b      bit       vdrv      vdrv  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ad=0.204p  as=0.204p  pd=1.88u    ps=1.88u
+xpbit     bit_b      bit       vdrv      vdrv  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ad=0.204p  as=0.204p  pd=1.88u    ps=1.88u  ; minimum inverter, three gate loads
 xnbit     bit_b      bit       vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
 
 * slow copies of the off states
@@ -20,7 +20,7 @@ xpfn      n_free     n_on      vdrv      vdrv  sg13_lv_pmos w=0.3u   l=4u     ng
 xnfn      n_free     n_on      vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
 
 * VREFP request, p_off = nand(ref_en, bit, n_free)
-xpp1      p_off      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xpp1      p_off      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u  ; NAND3 pull-ups, one each
 xpp2      p_off      bit       vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
 xpp3      p_off      n_free    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
 xnp1      p_off      n_free    sp1       vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u  ; three in series, each wide
@@ -30,10 +30,10 @@ xpponb    p_on       p_off     vdrv      vdrv  sg13_lv_pmos w=1u     l=0.13u  ng
 xnponb    p_on       p_off     vss       vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
 
 * VREFN request, n_off = nand(ref_en, bit_b, p_free)
-xpn1      n_off      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+xpn1      n_off      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u  ; as the VREFP request
 xpn2      n_off      bit_b     vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
 xpn3      n_off      p_free    vdrv      vdrv  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
-xnn1      n_off      p_free    sn1       vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+xnn1      n_off      p_free    sn1       vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u  ; three in series, each wide
 xnn2      sn1        bit_b     sn2       vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
 xnn3      sn2        ref_en    vss       vss   sg13_lv_nmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
 xpnonb    n_on       n_off     vdrv      vdrv  sg13_lv_pmos w=1u     l=0.13u  ng=1   ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
