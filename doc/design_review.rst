@@ -68,9 +68,9 @@ work that will build it.
      - serious
      - Every switch gate is driven from VDDH through ls_hv, and supply_guard
        holds every ls_hv off while VDDA is absent.
-     - ``supply_guard`` bench (CI, every corner). The ``supply_order`` run
-       with inputs at 1.6 V is built (``make supply_order``) and not yet run
-       to completion, listed as ``supply_order_run``.
+     - ``supply_guard`` bench (CI, every corner) and the ``supply_order``
+       run with inputs at 1.6 V (``make supply_order``), recorded in
+       "sar_adc runs outside CI".
    * - DR-7
      - VDDD at 1.08 V against VDDA at 1.32 V leaves VDDA gates half on in
        power-down.
@@ -253,10 +253,10 @@ test or run that covers it.
      - An overload on one input overstresses the comparator input.
      - serious
      - The safe input is the overload limit that the overrange run
-       measures. Its bisection is not finished, so the README states the
-       pin range, which the overrange cases cover.
-     - ``make overrange``, recorded in "sar_adc runs outside CI"; the limit
-       is listed as ``overrange_limit``.
+       measures, 1.64 V in range A and 1.97 V in range B, stated in the
+       README.
+     - ``make overrange``, recorded in "sar_adc runs outside CI"; the
+       shortfall against the plan is listed as ``overrange_margin``.
    * - DR-21
      - A VCMB clamp has a 0.25 V window and conducts in power-down.
      - moderate

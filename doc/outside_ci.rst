@@ -212,87 +212,130 @@ section 2.10, and is listed as ``crossing_sw_in_ron``.
 ``make overrange`` converts, in each range and at each corner, one input at
 0 V and at VDDH with the other at 0.8 V, and the pin limits (one input at
 1.6 V and the other at 0 V, both ways), each followed by an in-range
-conversion of the code centre nearest 0.1 V. It prints the codes and the
-largest voltage between any two terminals of every sg13_lv device, from a
-flattened netlist, and judges the overload on the comparator and
-vcm_buffer, the only thin-oxide blocks that an input reaches. The figures
-below come from one run on commit 44ba78e, before the reset state of the
-design notes, section 1.7, and before the converter runs started from
-power-up. The bisection of the overload limit was started and not
-finished, so the limit is not recorded, and the safe input in the README is
-the pin limits, which these runs cover.
+conversion of the code centre nearest 0.1 V (554 in range A, 544 in range
+B). The overload steps in at 0.40 us, before the first tracking phase. A
+flattened netlist gives the 425 sg13_lv devices, the run saves the nets
+they touch, and the largest voltage between any two terminals of each is
+taken from 0.30 us on, after the start-up ringing of the trapezoidal rule.
+The overload is judged on the comparator and vcm_buffer, the only
+thin-oxide blocks that an input reaches through the top plates and VCMB.
+The figures below come from the runs on commit 44ba78e, before the reset
+state of the design notes, section 1.7, and before the converter runs
+started from power-up.
 
-The following table gives range A. The in-range conversion after every case
-read its ideal code (554) at every corner.
+The following table gives the cases. The in-range conversion after every
+case read its ideal code at every corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
+   * - Range, case
      - Code, typical, slow_cold, fast_hot
+     - Lowest top plate (V)
      - Comparator and buffer, largest (V)
-     - Whole deck, largest (V)
-   * - VINP 0 V, VINN 0.8 V
-     - 169, 170, 170
+   * - A, VINP 0 V
+     - 169, 170, 170 (ideal 170)
+     - 0.335, 0.303, 0.352
      - 1.425, 1.370, 1.490
-     - 1.781, 1.643, 1.875
-   * - VINP at VDDH, VINN 0.8 V
-     - 1023, 511, 896
+   * - A, VINP at VDDH
+     - 1023, 511, 896 (ideal 1023)
+     - -1.635, -1.431, -1.839
      - 2.832, 2.507, 3.158
-     - 2.832, 2.507, 3.158
-   * - VINP 1.6 V, VINN 0 V
+   * - A, VINP 1.6 V, VINN 0 V
      - 1023, 1023, 1023
+     - -0.245, -0.286, -0.225
      - 1.444, 1.371, 1.543
-     - 1.780, 1.643, 1.872
-   * - VINP 0 V, VINN 1.6 V
+   * - A, VINP 0 V, VINN 1.6 V
      - 0, 0, 0
+     - -0.199, -0.221, -0.193
      - 1.406, 1.370, 1.520
-     - 1.780, 1.643, 1.872
+   * - B, VINP 0 V
+     - 255, 255, 255 (ideal 256)
+     - 0.342, 0.318, 0.340
+     - 1.365, 1.313, 1.483
+   * - B, VINP at VDDH
+     - 1023, 1023, 768 (ideal 1023)
+     - -1.095, -0.932, -1.249
+     - 2.294, 2.012, 2.568
+   * - B, pin limits
+     - 1023 and 0 at every corner
+     - -0.003 to -0.050
+     - 1.425, 1.296, 1.474 at worst
 
-The following table gives range B, where the in-range conversion read 544
-at every corner.
+The overload limit was bisected at fast_hot, where the pin cases put the
+most voltage on the comparator and buffer, in seven steps of 15.6 mV between
+1.6 V and VDDH with the other input at 0.8 V. A step passes when those
+devices stay within 1.6 V and the next conversion is within 2 LSB. Every
+failing step failed on the comparator's input pair, never on the next code.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
-     - Code, typical, slow_cold, fast_hot
-     - Comparator and buffer, largest (V)
-     - Whole deck, largest (V)
-   * - VINP 0 V, VINN 0.8 V
-     - 255, 255, 255
-     - 1.365, 1.313, 1.483
-     - 1.780, 1.661, 1.894
-   * - VINP at VDDH, VINN 0.8 V
-     - 1023, 1023, 768
-     - 2.294, 2.012, 2.568
-     - 2.294, 2.012, 2.568
-   * - VINP 1.6 V, VINN 0 V
-     - 1023, 1023, 1023
-     - 1.366, 1.270, 1.474
-     - 1.781, 1.646, 1.894
-   * - VINP 0 V, VINN 1.6 V
-     - 0, 0, 0
-     - 1.425, 1.296, 1.472
-     - 1.781, 1.646, 1.894
+   * - Range
+     - Overloaded input
+     - Passes at (V)
+     - Fails at (V)
+   * - A
+     - VINP
+     - 1.6469
+     - 1.6625
+   * - A
+     - VINN
+     - 1.6782
+     - 1.6938
+   * - B
+     - VINP
+     - 1.9750
+     - 1.9907
+   * - B
+     - VINN
+     - 1.9750
+     - 1.9907
 
-Three findings stand out. An input at VDDH folds back into the range at
-slow_cold and fast_hot (511 and 896 in range A, 768 in range B at fast_hot)
-and puts 2.0 V to 3.2 V on the comparator's input devices, as DR-5 and
-DR-20 expect; the input must stay below the overload limit, which is not
-yet measured. At the pin limits the comparator and buffer stay within
-1.55 V. In every case, whatever the input, thin-oxide devices of bbm reach
-1.64 V to 1.89 V and those of phase_drive up to 1.83 V at fast_hot, above
-the 1.6 V of the kit's model limits. Their nodes drive the input gates of
-ls_hv, whose latch swings the full VDDH, so coupling through those gates is
-the likely cause. It is not analysed yet and is listed as ``lv_overshoot``.
+The limits fall short of the 1.75 V and 2.1 V that the architecture
+expected. An input at VDDH pulls a top plate to -1.4 V to -1.8 V at the
+first trial, not the -0.7 V that a clamp by the sw_top junction would give,
+and folds the code back into the range at slow_cold and fast_hot. The charge
+loss starts inside the bisection range: at fast_hot, 1.85 V on VINP in range
+A reads 925 against about 959, and 2.1 V in range B reads 917 against about
+927. A 1 ns overload edge while the top plates float lifts a top plate to
+1.93 V (typical) and 2.01 V (fast_hot).
+
+In every case, whatever the input, thin-oxide devices outside the
+comparator and buffer pass 1.6 V. The ``p_free`` and ``n_free`` nodes of
+bbm rise about 0.58 V above the driver supply at the start of every trial
+sequence, which puts 1.78 V (typical), 1.64 V to 1.66 V (slow_cold) and
+1.87 V to 1.89 V (fast_hot) on their long-channel inverters and on the
+NAND inputs they drive. ``phase_late`` in phase_drive dips about 0.4 V below
+ground at every tracking start, 1.83 V at fast_hot. This is listed as
+``lv_overshoot``.
 
 4. Supply order
 ===============
 
-``make supply_order`` brings the supplies up in both orders with the inputs
-at 1.6 V, at typical and fast_hot, and prints the current out of each
-input, from VREFP into VREFN, and every switch gate while a supply is
-missing. It has tcltests of its measurement procedures and has not been
-run to completion, so no result is recorded, and the item is listed as
-``supply_order_run``.
+``make supply_order`` ramps the late supply at 1.5 us, with the inputs at
+1.6 V, RST_N low until both supplies are up, PD high and CLK running, at
+typical and fast_hot. A supply counts as missing until the late rail starts
+its ramp. The figures follow, typical and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - VDDH first
+     - VDDA first
+   * - Current into each input pin
+     - 681.6 and 763.5 uA at 0 us, while VDDH ramps
+     - 681.6 and 763.5 uA from 0 to 1.5 us
+   * - VREFP into VREFN, upper bound
+     - 35.7 and 26.0 uA, while the VREFN switches discharge the plates
+     - 0.06 and 0.07 uA
+   * - Switch gates while a supply is missing
+     - tracking and VCMB lines at most 0.19 V, reference gates and top_on at most 0.11 V, pmos lines at VDDH
+     - every gate at most 0.084 V
+
+The input current is the input back-driving the unpowered VDDH rail through
+the sw_in pmos junctions, which DR-6 expects, so no input may exceed 0.3 V
+while VDDH is off. No VREFP switch turned on in either order (its gates
+stayed at or below 0.4 mV while the VREFN switches conducted), so no supply
+order connects VREFP to VREFN or an input to a reference through a switch.

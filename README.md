@@ -91,8 +91,8 @@ The project's own measurement of LU.b and the wide-metal spacing rules
 passes on every drawn cell. `signoff run signoff/sar_adc.toml` ends SIGNOFF
 OPEN: the real-number model, the logic bench and flow, the datasheet and
 their faults are not built yet, and stand in `signoff/pending` with the
-open items `hv_ratings`, `crossing_sw_in_ron`, `lv_overshoot`,
-`overrange_limit` and `supply_order_run`. The design review, the
+open items `hv_ratings`, `crossing_sw_in_ron`, `lv_overshoot` and
+`overrange_margin`. The design review, the
 design notes and the runs outside CI are in `doc/`.
 
 ![drawn cells](doc/drawn_cells.png)
@@ -137,17 +137,17 @@ The following rules hold for the host until the datasheet exists.
 | No input exceeds 0.3 V while VDDH is off | the input sources are on the VDDH domain |
 | VDDA and VDDD come from one rail | the power-down current assumes no half-on gates between the two |
 
-The safe input follows. The overload limit above the pin limits has not
-been measured yet (pending row `overrange_limit`), so the safe input is the
-pin range, which the overrange runs cover: at the pin limits the comparator
-and buffer devices stay within 1.55 V at every corner and the next
-conversion is right ("sar_adc runs outside CI", section 3).
+The safe input follows. It is the overload limit that `make overrange`
+bisected at fast_hot, the corner where the pin limits stress the
+comparator most, with the other input at 0.8 V: up to it no device of the
+comparator or vcm_buffer sees more than 1.6 V and the next conversion is
+right ("sar_adc runs outside CI", section 3).
 
 | Input | Range A | Range B |
 |---|---|---|
 | Converted | 0.2 V to 1.4 V per side | 0 V to 1.6 V per side |
-| Safe, code clips or folds, next conversion right | 0 V to 1.6 V per side | 0 V to 1.6 V per side |
-| Overstress | an input at VDDH puts up to 3.2 V on the comparator's thin oxide and folds the code back into the range | up to 2.6 V, folds at fast_hot |
+| Safe | 0 V to 1.64 V per side | 0 V to 1.97 V per side |
+| Beyond the safe input | the comparator's thin oxide is overstressed, and from about 1.85 V the code folds back into the range | as range A, from about 2.1 V |
 
 ## 5. Tools
 
