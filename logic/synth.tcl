@@ -16,6 +16,13 @@ read_liberty -lib $liberty
 read_slang logic/sar_ctrl.sv
 synth -top sar_ctrl
 dfflibmap -liberty $liberty
+
+# clock root
+# The flow builds the clock tree, but the netlist is also simulated as it
+# comes out of synthesis: one buf_1 from the pin gave CLK a 1.3 ns edge at 50
+# flip-flops, which broke the sequence at transistor level.
+setattr -set clkbuf_sink 1 =sg13g2_dfrbpq_1/w:CLK
+clkbufmap -buf sg13g2_buf_8 X:A w:clk
 abc -liberty $liberty
 opt_clean -purge
 

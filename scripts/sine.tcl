@@ -163,7 +163,16 @@ foreach input $sampled fitted [measure::fitted_values $sampled [expr {double($cy
 lassign [measure::linear_fit $linear $codes] gain offset
 set ideals [lmap value $linear {expr {min(1023, max(0, round($gain * $value + $offset)))}}]
 set sndr [measure::sndr_db $codes $ideals [expr {double($cycles) / $samples}]]
-set vddd [converter::figure [dict get $logs logic_power] vddd_uw]
+# The logic power holds only when the sequencer converted the comparator
+# pattern of benches/logic_power.inc
+set logicLog [dict get $logs logic_power]
+foreach conversion {1 2 3} expected {700 341 1000} {
+    set code [converter::figure $logicLog code_$conversion]
+    if {$code != $expected} {
+        error "sine: the synthesised logic gave code $code in conversion $conversion, expected $expected"
+    }
+}
+set vddd [converter::figure $logicLog vddd_uw]
 set total $vddd
 foreach rail {vdda vddh vrefp vcm} {
     set total [expr {$total + $power($rail)}]
