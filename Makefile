@@ -36,6 +36,16 @@ layout:
 	  if grep -q '^Error' $$log; then cat $$log; exit 1; fi; \
 	done
 
+# Capacitance-only extraction of the drawn cells with parallel fingers merged,
+# the netlists every bench of signoff/sar_adc.toml simulates
+.PHONY: merged
+merged: layout
+	mkdir -p build/merged
+	signoff extract signoff/sar_adc_drawn.toml $(DRAWN) > build/merged/extract.log
+	@for cell in $(DRAWN); do \
+	  tclsh scripts/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 # LU.b and wide-metal spacing of the drawn cells, measured by the project
 PYTHON_EXE ?= python3
 DRAWN      := sw_in_1 sw_in_4 sw_in_16 sw_cm_1 sw_cm_4 sw_cm_16 sw_top ls_hv
@@ -50,11 +60,11 @@ netlists:
 	tclsh scripts/gen_core.tcl spice/sar_core.spice
 
 # One typical conversion run: the DC set at the chosen corner
-conversion: logic
+conversion: logic merged
 	signoff sim $(SIGNOFF_CONFIG) dc_set --corner $(CORNER)
 
 # Block benches at the supply and process crossings, outside CI
-crossings: logic layout
+crossings: logic merged
 	tclsh scripts/crossings.tcl
 
 # Runs outside CI
@@ -66,7 +76,7 @@ OUTSIDE_LOGS   := build/outside_ci
 
 .PHONY: overrange supply_order
 
-overrange: logic layout
+overrange: logic merged
 	mkdir -p $(OUTSIDE_LOGS)
 	@log=$(OUTSIDE_LOGS)/overrange.log; : > $$log; \
 	for corner in $(CORNERS); do \
@@ -89,7 +99,7 @@ overrange: logic layout
 	done; \
 	cat $$log
 
-supply_order: logic layout
+supply_order: logic merged
 	mkdir -p $(OUTSIDE_LOGS)
 	@log=$(OUTSIDE_LOGS)/supply_order.log; : > $$log; \
 	for corner in typical fast_hot; do \
@@ -105,7 +115,7 @@ supply_order: logic layout
 test:
 	tclsh tests/all.tcl
 
-signoff: logic layout
+signoff: logic merged
 	@for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done

@@ -49,9 +49,9 @@ Cause: the 1 ohm in series with the VDDD source. Four runs of the first
 the cell and device models was not found.
 
 Fix: VDDD is fed as the stiff on-chip grid, 1 mohm with 1 nF of decoupling,
-at trapezoidal 1e-3. The run takes 508 s to 526 s of CPU for 3.75 us and
-reads back the three codes that the comparator pattern spells. The converter
-harness had the same fault on VDDA (1.6).
+at trapezoidal 1e-3. The run takes 508 s to 526 s of CPU for 3.75 us. Its
+codes were wrong until the clock root of 1.9. The converter harness had the
+same fault on VDDA (1.6).
 
 1.4 DATA and DRDY are read at the bridge
 ----------------------------------------
@@ -138,6 +138,25 @@ undamped rule and gear read them right, and sample 3 stopped at 1.542 us
 instead. The damping was dropped. A run that stops is rerun with gear at
 reltol 1e-4, at 115 s to 266 s of CPU per simulated us, and its bench
 prints ``reruns = 1``.
+
+1.9 The synthesised logic converted the wrong codes
+---------------------------------------------------
+
+The VDDD power of the sine bench was taken from a run of the synthesised
+sar_ctrl that converted 0, 960 and 960 where its comparator pattern spells
+700, 341 and 1000 (rehearsal of commit 2d7adaa), and nothing read the codes.
+The same netlist simulated as gates in Icarus gave the right codes, so the
+fault was in the transistor-level timing. The 50 flip-flops hung on the one
+buf_1 that drives CLK from the bench, and CLK rose in 1.3 ns.
+
+A buf_16 between the bench's buf_1 and the flip-flops gave a 0.14 ns edge
+and the right first code in a 1.75 us trial run. Synthesis now puts a buf_8
+clock root after the CLK port (``clkbufmap`` in ``logic/synth.tcl``), as the
+flow's clock tree would. A copy of the sine bench's logic deck on that
+netlist at typical converts 700, 341 and 1000 and gives 29.5 uW on VDDD,
+against 27.2 uW from the broken run. The sine bench now fails when the logic
+run gives other codes. With a 5 ns step limit instead of 1 ns the same deck
+lost the second and third codes, so the 1 ns limit stays.
 
 2. Analog blocks
 ================
