@@ -182,6 +182,27 @@ proc converter::record_vectors {} {
     return "v(drdy) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.top_p) v(xcore.top_n)"
 }
 
+# Host clock and reset, with PD as a source value, for the body of a deck.
+# CLK rises at 10 ns + k 62.5 ns and RST_N is released at 40 ns.
+proc converter::host {pd} {
+    return [join [list \
+        "vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)" \
+        "vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})" \
+        "vpd     pd_s    0 $pd"] \n]
+}
+
+# Transient to stop (us) that writes the conversion records of a run
+proc converter::record {name stop} {
+    set vectors [record_vectors]
+    return [join [list \
+        ".tran 5n ${stop}u uic" \
+        ".control" \
+        "save $vectors" \
+        "run" \
+        "wrdata ${name}_codes.txt $vectors" \
+        ".endc"] \n]
+}
+
 # CPU seconds of the ngspice child, from the second line of the shell's
 # times, with those of a stopped first attempt
 proc converter::cpu_seconds {name} {

@@ -8,7 +8,6 @@ source [file join $here measure.tcl]
 source [file join $here converter.tcl]
 
 set inputs  {0.91 -0.73}
-set vectors [converter::record_vectors]
 
 converter::setup
 
@@ -26,21 +25,11 @@ foreach range {A B} {
     lappend names $name
     lassign $inputs plus minus
     set level [expr {$range eq "A" ? 0 : "{vdd}"}]
-    converter::deck $name "gain: 0.91 V and -0.73 V in range $range" [subst -nocommands {
+    converter::deck $name "gain: 0.91 V and -0.73 V in range $range" [join [list [subst -nocommands {
 vinp_s  vinp_s  0 pwl(0 {0.8+$plus/2}  1.64u {0.8+$plus/2}  1.641u {0.8+$minus/2})
 vinn_s  vinn_s  0 pwl(0 {0.8-$plus/2}  1.64u {0.8-$plus/2}  1.641u {0.8-$minus/2})
-vrange  range_s 0 $level
-vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)
-vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
-vpd     pd_s    0 0
-
-.tran 5n 2.68u uic
-.control
-save $vectors
-run
-wrdata ${name}_codes.txt $vectors
-.endc
-}]
+vrange  range_s 0 $level}] \
+        [converter::host 0] "" [converter::record $name 2.68] ""] \n]
 }
 
 #-------------------------------------------------------------------------------

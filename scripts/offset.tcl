@@ -7,27 +7,15 @@ set here [file dirname [info script]]
 source [file join $here measure.tcl]
 source [file join $here converter.tcl]
 
-set vectors [converter::record_vectors]
-
 converter::setup
 
 # Range A, then range B from 1.64 us, after the first report and before the
 # second tracking phase.
-converter::deck offset "offset: zero input in range A, then in range B" [subst -nocommands {
+converter::deck offset "offset: zero input in range A, then in range B" [join [list {
 vinp_s  vinp_s  0 0.8
 vinn_s  vinn_s  0 0.8
-vrange  range_s 0 pwl(0 0 1.64u 0 1.641u {vdd})
-vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)
-vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
-vpd     pd_s    0 0
-
-.tran 5n 2.68u uic
-.control
-save $vectors
-run
-wrdata offset_codes.txt $vectors
-.endc
-}]
+vrange  range_s 0 pwl(0 0 1.64u 0 1.641u {vdd})} \
+    [converter::host 0] "" [converter::record offset 2.68] ""] \n]
 
 set logs [converter::run offset]
 
