@@ -11,6 +11,7 @@
 .include ../spice/sw_in.spice
 .include ../spice/sw_cm.spice
 .include ../spice/sw_ref.spice
+.include ../spice/sw_top.spice
 
 * supplies and references
 .param vref_p = 1.2
@@ -27,9 +28,14 @@ vvinp   inp_s    0  {vin}
 vvinn   inn_s    0  0
 rrefp   vrefp_s  vrefp  5
 rrefn   vrefn_s  vrefn  5
-rcmb    vcmb_s   vcmb   50
 rinp    inp_s    inp    1k
 rinn    inn_s    inn    1k
+
+* VCMB through the closed-loop output resistance of vcm_buffer and its 2 pF
+* output capacitor. The resistance is 7.3 kohm at typical, 8.4 kohm at
+* slow_cold and 6.6 kohm at fast_hot.
+rcmb    vcmb_s   vcmb   7.3k
+xccmb   vcmb     0      cap_cmim w=36.5u l=36.5u
 
 *-------------------------------------------------------------------------------
 * Requests from the logic
@@ -89,15 +95,17 @@ xcw_gcm_lo   gcm_lo   0  cparasitic c=60f
 xcw_ref_en   ref_en   0  cparasitic c=40f
 xcw_p        g_p      0  cparasitic c=25f
 xcw_n        g_n      0  cparasitic c=25f
+xcw_vcmb     vcmb     0  cparasitic c=100f
+xcw_top      top      0  cparasitic c=300f
 
 *-------------------------------------------------------------------------------
 * Switches and capacitors of both arrays
 *-------------------------------------------------------------------------------
 * Group 9 of each array has its own plate. Group 8 and the lower groups are
 * lumped per array, and their reference switches follow a decoder whose bit
-* stays low, so the P side goes to VREFN in the trials. The top
-* plates are held at VCMB by sw_top during tracking.
-vtop    top 0  0.8
+* stays low, so the P side goes to VREFN in the trials. Both arrays share one
+* top plate, which sw_top holds at VCMB for the whole run.
+xtop    top top vcmb vddh 0  sw_top
 xls_pr  p1 pb1 gref_p guard vddh 0  ls_hv
 xls_nr  n1 nb1 gref_n guard vddh 0  ls_hv
 xcw_pr  gref_p   0  cparasitic c=25f
@@ -182,7 +190,8 @@ xclon0  top bln  cap_cmim w=17.5u l=17.5u
 xclon1  top bln  cap_cmim w=17.5u l=17.5u
 
 .save v(cm) v(trk) v(bit) v(vdrv) v(b9p) v(gin_hi) v(ginb_hi) v(gin_lo) v(ginb_lo) v(gcm_lo)
-+ v(g_p) v(g_n) i(vvddh)
++ v(g_p) v(g_n) i(vvddh) v(xbbm.p_free) v(xbbm.n_free) v(xphase.ref_d) v(xphase.phase_d)
++ v(xphase.ref_late) v(xphase.phase_late)
 .options method=gear reltol=1e-4
 .tran 20p 700n
 
@@ -279,3 +288,11 @@ xclon1  top bln  cap_cmim w=17.5u l=17.5u
 .meas tran w_p     find v(g_p)    at=690n
 .meas tran w_n     find v(g_n)    at=690n
 .meas tran wake_ok param='(w_p > 0.9*vddh)*(w_n < 0.1*vddh)'
+
+*-------------------------------------------------------------------------------
+* Slow nodes against the rails, before power-down
+*-------------------------------------------------------------------------------
+.meas tran over_v  max par('max(max(max(v(xbbm.p_free), v(xbbm.n_free)), max(v(xphase.ref_d), v(xphase.phase_d))), max(v(xphase.ref_late), v(xphase.phase_late))) - v(vdrv)') from=2n to=415n
+.meas tran under_v min par('min(min(min(v(xbbm.p_free), v(xbbm.n_free)), min(v(xphase.ref_d), v(xphase.phase_d))), min(v(xphase.ref_late), v(xphase.phase_late)))') from=2n to=415n
+.meas tran slow_over_mv  param='over_v*1e3'
+.meas tran slow_under_mv param='-under_v*1e3'

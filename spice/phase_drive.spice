@@ -2,10 +2,16 @@
 * phase_drive.spice   tracking phase lines and reference enable
 *-------------------------------------------------------------------------------
 * The tracking phase and the reference enable come out of a cross-coupled
-* NOR pair whose feedback runs through long-channel delays, so each rises
-* only after the other has been low for the delay. The lower-group input
-* and VCMB lines are interlocked the same way, because RANGE may change
-* while the converter tracks during wake-up.
+* NOR pair whose feedback runs through slow-rise delays, so each rises only
+* after the other has been low for the delay. The lower-group input and VCMB
+* lines are interlocked the same way, because RANGE may change while the
+* converter tracks during wake-up.
+* Each delay is a long pmos into a MIM capacitor followed by a minimum
+* inverter. An inverter of long devices kicks its own light output past the
+* rails on fast input edges, and a weak NOR input is pulled about 0.4 V
+* below ground by the channel charge of its wide pmos when the stack
+* discharges. Moving the delayed inputs to the rail end instead leaves the
+* stack node floating 0.2 V above vdrv.
 
 .subckt phase_drive trk_hi trk_lo cm_lo ref_en gin_hi ginb_hi gin_lo ginb_lo gcm_lo guard vdrv vddh vss
 
@@ -34,15 +40,17 @@ xnrb1     ref_b      ref_i     vss       vss   sg13_lv_nmos w=0.5u   l=0.13u  ng
 xprb2     ref_en     ref_b     vdrv      vdrv  sg13_lv_pmos w=4u     l=0.13u  ng=2   ad=0.68p   as=0.68p   pd=5.36u    ps=5.36u  ; eleven decoders of 2 gates each and 40 fF of route
 xnrb2     ref_en     ref_b     vss       vss   sg13_lv_nmos w=2u     l=0.13u  ng=1   ad=0.68p   as=0.68p   pd=4.68u    ps=4.68u
 
-* feedback delays, long channel
-xpdr1     ref_d      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.5u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; about 0.6 ns a pair at typical
-xndr1     ref_d      ref_en    vss       vss   sg13_lv_nmos w=0.15u  l=1.5u   ng=1   ad=0.051p  as=0.051p  pd=0.98u    ps=0.98u
-xpdr2     ref_late   ref_d     vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.5u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
-xndr2     ref_late   ref_d     vss       vss   sg13_lv_nmos w=0.15u  l=1.5u   ng=1   ad=0.051p  as=0.051p  pd=0.98u    ps=0.98u
-xpdp1     phase_d    phase     vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.5u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
-xndp1     phase_d    phase     vss       vss   sg13_lv_nmos w=0.15u  l=1.5u   ng=1   ad=0.051p  as=0.051p  pd=0.98u    ps=0.98u
-xpdp2     phase_late phase_d   vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.5u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
-xndp2     phase_late phase_d   vss       vss   sg13_lv_nmos w=0.15u  l=1.5u   ng=1   ad=0.051p  as=0.051p  pd=0.98u    ps=0.98u
+* feedback delays
+xpdr1     ref_d      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.6u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; slow rise into xcdr, ref_late falls 1.6 ns after ref_en at typical
+xndr1     ref_d      ref_en    vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; fast reset, the other edge has no timing role
+xcdr      ref_d      vss       cap_cmim w=2.5u l=2.5u                                                                            ; 10 fF, holds the node within 0.15 V of the rails
+xpdr2     ref_late   ref_d     vdrv      vdrv  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ad=0.204p  as=0.204p  pd=1.88u    ps=1.88u  ; minimum inverter, a stiff NOR input
+xndr2     ref_late   ref_d     vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+xpdp1     phase_d    phase     vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.6u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; as the reference enable delay
+xndp1     phase_d    phase     vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+xcdp      phase_d    vss       cap_cmim w=2.5u l=2.5u
+xpdp2     phase_late phase_d   vdrv      vdrv  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ad=0.204p  as=0.204p  pd=1.88u    ps=1.88u
+xndp2     phase_late phase_d   vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
 
 *-------------------------------------------------------------------------------
 * Line requests
