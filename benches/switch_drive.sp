@@ -250,6 +250,10 @@ xclon1  top bln  cap_cmim w=17.5u l=17.5u
 *-------------------------------------------------------------------------------
 * Tracking, 60 ns after the request
 *-------------------------------------------------------------------------------
+* The top plate is still recovering from the common-mode step of the tracking
+* start through sw_top and the buffer resistance. Its slope of about 0.6 mV/ns
+* drives about 2.2 uA through the 1 kohm source, nearly all of the 1.1 LSB
+* error at typical.
 .meas tran v_track    find v(b9p)   at=130n
 .meas tran tracking_error_lsb param='abs(v_track - vin)/lsb'
 
@@ -261,7 +265,8 @@ xclon1  top bln  cap_cmim w=17.5u l=17.5u
 .meas tran t_request  when v(bit)={vdd/2} rise=2
 * No static current flows into the group, so the plate settles onto VREFP
 * itself and the band is taken around the source value. final_error_uv shows
-* how far the plate ends from it.
+* how far the plate ends from it, about 0.1 mV at typical because the top
+* plate is still recovering onto VCMB at 415 ns.
 .meas tran t_settle   when v(b9p)={vref_p-band} cross=last from=360n to=415n
 .meas tran settle_ns  param='(t_settle - t_gate)*1e9'
 .meas tran request_to_settle_ns param='(t_settle - t_request)*1e9'
