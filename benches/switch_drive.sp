@@ -193,7 +193,7 @@ xclon1  top bln  cap_cmim w=17.5u l=17.5u
 + v(g_p) v(g_n) i(vvddh) v(xbbm.p_free) v(xbbm.n_free) v(xphase.ref_d) v(xphase.phase_d)
 + v(xphase.ref_late) v(xphase.phase_late)
 .options method=gear reltol=1e-4
-.tran 20p 700n
+.tran 40p 700n
 
 *-------------------------------------------------------------------------------
 * Delay, request at vdd/2 to switch gate at vddh/2
