@@ -68,48 +68,42 @@ crossings: logic merged
 	tclsh scripts/crossings.tcl
 
 # Runs outside CI
-# Each target keeps the bench output of every corner in its log under
-# build/outside_ci. The overload limit is bisected in each range at the
-# corner whose pin-limit cases put the most voltage on a thin-oxide device.
+# Each corner's bench output is kept in its own log under build/outside_ci,
+# and the corners run side by side under make -j. The overload limit is
+# bisected in each range at the corner whose pin-limit cases put the most
+# voltage on a thin-oxide device.
 OUTSIDE_CONFIG := sweeps/outside_ci.toml
 OUTSIDE_LOGS   := build/outside_ci
 
-.PHONY: overrange supply_order
-
-overrange: logic merged
+# One bench at one corner: $(call outside_run,BENCH,CORNER,RUN NAME,EXTRA)
+define outside_run
 	mkdir -p $(OUTSIDE_LOGS)
-	@log=$(OUTSIDE_LOGS)/overrange.log; : > $$log; \
-	for corner in $(CORNERS); do \
-	  out=build/work/overrange_$$corner; \
-	  signoff sim $(OUTSIDE_CONFIG) overrange --corner $$corner --out $$out >> $$log 2>&1; status=$$?; \
-	  cp $$out/spec/overrange/$$corner/command.log $(OUTSIDE_LOGS)/overrange_$$corner.log; \
-	  cat $(OUTSIDE_LOGS)/overrange_$$corner.log >> $$log; \
-	  if [ $$status -ne 0 ]; then cat $$log; exit 1; fi; \
-	done; \
-	for range in a b; do \
-	  corner=$$(tclsh scripts/pick_corner.tcl pin_lv_max_$${range}_v \
-	    $(foreach corner,$(CORNERS),$(corner)=$(OUTSIDE_LOGS)/overrange_$(corner).log)) || exit 1; \
-	  echo "range $$range: overload limit at $$corner" >> $$log; \
-	  out=build/work/overrange_limit_$$range; \
-	  signoff sim -D limit_ranges=$$(echo $$range | tr a-z A-Z) $(OUTSIDE_CONFIG) overrange \
-	    --corner $$corner --out $$out >> $$log 2>&1; status=$$?; \
-	  cp $$out/spec/overrange/$$corner/command.log $(OUTSIDE_LOGS)/overrange_limit_$$range.log; \
-	  cat $(OUTSIDE_LOGS)/overrange_limit_$$range.log >> $$log; \
-	  if [ $$status -ne 0 ]; then cat $$log; exit 1; fi; \
-	done; \
-	cat $$log
+	signoff sim $(4) $(OUTSIDE_CONFIG) $(1) --corner $(2) --out build/work/$(3) > $(OUTSIDE_LOGS)/$(3).sim 2>&1 \
+	  || { cat $(OUTSIDE_LOGS)/$(3).sim; exit 1; }
+	cp build/work/$(3)/spec/$(1)/*/command.log $(OUTSIDE_LOGS)/$(3).log
+endef
 
-supply_order: logic merged
-	mkdir -p $(OUTSIDE_LOGS)
-	@log=$(OUTSIDE_LOGS)/supply_order.log; : > $$log; \
-	for corner in typical fast_hot; do \
-	  out=build/work/supply_order_$$corner; \
-	  signoff sim $(OUTSIDE_CONFIG) supply_order --corner $$corner --out $$out >> $$log 2>&1; status=$$?; \
-	  cp $$out/spec/supply_order/$$corner/command.log $(OUTSIDE_LOGS)/supply_order_$$corner.log; \
-	  cat $(OUTSIDE_LOGS)/supply_order_$$corner.log >> $$log; \
-	  if [ $$status -ne 0 ]; then cat $$log; exit 1; fi; \
-	done; \
-	cat $$log
+.PHONY: overrange supply_order rerun
+rerun:
+
+$(OUTSIDE_LOGS)/overrange_%.log: rerun | logic merged
+	$(call outside_run,overrange,$*,overrange_$*)
+
+$(OUTSIDE_LOGS)/overrange_limit_a.log $(OUTSIDE_LOGS)/overrange_limit_b.log: \
+    $(OUTSIDE_LOGS)/overrange_limit_%.log: $(CORNERS:%=$(OUTSIDE_LOGS)/overrange_%.log)
+	$(call outside_run,overrange,$$(tclsh scripts/pick_corner.tcl pin_lv_max_$*_v \
+	  $(foreach corner,$(CORNERS),$(corner)=$(OUTSIDE_LOGS)/overrange_$(corner).log)),overrange_limit_$*,-D limit_ranges=$(if $(filter a,$*),A,B))
+
+overrange: $(OUTSIDE_LOGS)/overrange_limit_a.log $(OUTSIDE_LOGS)/overrange_limit_b.log
+	cat $(CORNERS:%=$(OUTSIDE_LOGS)/overrange_%.log) $^ > $(OUTSIDE_LOGS)/overrange.log
+	cat $(OUTSIDE_LOGS)/overrange.log
+
+$(OUTSIDE_LOGS)/supply_order_%.log: rerun | logic merged
+	$(call outside_run,supply_order,$*,supply_order_$*)
+
+supply_order: $(OUTSIDE_LOGS)/supply_order_typical.log $(OUTSIDE_LOGS)/supply_order_fast_hot.log
+	cat $^ > $(OUTSIDE_LOGS)/supply_order.log
+	cat $(OUTSIDE_LOGS)/supply_order.log
 
 # Checks
 test:
