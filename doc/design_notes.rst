@@ -347,6 +347,63 @@ estimated lag distortion of a full-scale Nyquist input is 0.127 LSB against
 whose delay has 0.19 ns of margin at that crossing. It is not mended and is
 listed as ``crossing_sw_in_ron``.
 
+2.11 Thin-oxide overshoot in bbm and phase_drive
+------------------------------------------------
+
+The overrange runs (section 3 of "sar_adc runs outside CI") found the slow
+nodes ``p_free`` and ``n_free`` of every bbm 0.58 V above the driver supply
+at each trial sequence, and ``phase_late`` of phase_drive 0.4 V below
+ground, so up to 1.89 V stood across thin oxide at fast_hot against 1.6 V.
+
+In bbm the kick came from the delay inverter itself. The request edge on the
+gate of its 0.3 x 4 um pmos, about 12 fF of gate, dumped the channel charge
+into the light drain until the junction clamped it at 0.58 V, and the
+opposite edge pulled it to -0.50 V. In phase_drive the channel of the wide
+NOR pmos pulled ``phase_late`` down as its stack discharged, and the
+long-channel delay inverters kicked their own outputs the same way (1.68 V
+on ``xndr1`` at fast_hot, which the overrange summary had not listed).
+Moving the delayed input to the rail end of the NOR stack left the stack
+node floating 0.2 V above the driver supply, so that order was kept.
+
+Each bbm slow copy is now a 0.3 x 1.3 um pmos into a 14 fF cap_cmim, and
+each phase_drive delay a 0.3 x 1.6 um pmos into a 10 fF cap_cmim followed by
+a minimum inverter, which keeps the NOR inputs stiff. No transistor was
+added. The release takes 1.48 ns at typical (1.29 ns before) and the phase
+delay 1.62 ns (1.50 ns). Copies of the switch_drive deck that save every
+net of a bbm and of phase_drive gave the largest voltage across any
+thin-oxide device as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - typical (V)
+     - slow_cold (V)
+     - fast_hot (V)
+   * - bbm, before and after
+     - 1.773, 1.341
+     - 1.651, 1.284
+     - 1.888, 1.453
+   * - phase_drive, before and after
+     - 1.602, 1.349
+     - 1.350, 1.204
+     - 1.826, 1.459
+
+The bbm maximum after the change falls at wake-up, where the driver supply
+dips to -0.13 V to -0.21 V inside supply_guard while ``bit`` is high. The
+same switch_drive runs moved the delay to 3.85, 5.00 and 3.27 ns (at most
+6) and the non-overlap to 2.17, 2.85 and 1.76 ns (at least 1) at typical,
+slow_cold and fast_hot.
+
+The switch_drive bench no longer holds the top plate on an ideal 0.8 V
+source. The top plate, with 300 fF of route, is held through sw_top from
+VCMB, which is fed through 7.3 kohm (the buffer's closed-loop output
+resistance at typical) with its 2 pF capacitor. Its tracking error now
+includes the recovery of VCMB after the common-mode step at the start of
+tracking (about 1 LSB at 130 ns), which the whole-converter benches
+simulate with the buffer itself. The bench steps at 40 ps, which against
+20 ps moved no figure by more than 6 ps or 1 mV and halved its CPU time.
+
 3. Simulation time
 ==================
 

@@ -41,12 +41,12 @@ xprb2     ref_en     ref_b     vdrv      vdrv  sg13_lv_pmos w=4u     l=0.13u  ng
 xnrb2     ref_en     ref_b     vss       vss   sg13_lv_nmos w=2u     l=0.13u  ng=1   ad=0.68p   as=0.68p   pd=4.68u    ps=4.68u
 
 * feedback delays
-xpdr1     ref_d      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.6u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; slow rise into xcdr, ref_late falls 1.6 ns after ref_en at typical
+xpdr1     ref_d      ref_en    vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.3u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; slow rise into xcdr, short enough for the 6 ns driver delay at ss and 85 C
 xndr1     ref_d      ref_en    vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; fast reset, the other edge has no timing role
 xcdr      ref_d      vss       cap_cmim w=2.5u l=2.5u                                                                            ; 10 fF, holds the node within 0.15 V of the rails
 xpdr2     ref_late   ref_d     vdrv      vdrv  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ad=0.204p  as=0.204p  pd=1.88u    ps=1.88u  ; minimum inverter, a stiff NOR input
 xndr2     ref_late   ref_d     vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
-xpdp1     phase_d    phase     vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.6u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; as the reference enable delay
+xpdp1     phase_d    phase     vdrv      vdrv  sg13_lv_pmos w=0.3u   l=1.3u   ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u  ; as the reference enable delay
 xndp1     phase_d    phase     vss       vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1   ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
 xcdp      phase_d    vss       cap_cmim w=2.5u l=2.5u
 xpdp2     phase_late phase_d   vdrv      vdrv  sg13_lv_pmos w=0.6u   l=0.13u  ng=1   ad=0.204p  as=0.204p  pd=1.88u    ps=1.88u
