@@ -58,14 +58,12 @@ puts "terminal pairs = [llength $pairs]"
 #-------------------------------------------------------------------------------
 # Decks
 #-------------------------------------------------------------------------------
-# Both inputs start at the common mode and the overload arrives at 0.40 us,
-# before the first tracking phase, because the operating point fails with
-# an input at VDDH. Conversion 0 samples the overload at 0.95 us. The inputs
-# step to the in-range point at 1.64 us, after its report, and conversion 1
-# reports at 2.635 us.
-# Maxima are taken from 0.30 us on. With trap integration the start from
-# the pseudo operating point rings, and put a top plate at -0.71 V 6 ns
-# into a slow_cold run that gear started cleanly.
+# Every run starts from power-up (uic), as the CI benches do, because KLU
+# finds no operating point at slow_cold. Both inputs start at the common
+# mode and the overload arrives at 0.40 us, before the first tracking phase.
+# Conversion 0 samples the overload at 0.95 us. The inputs step to the
+# in-range point at 1.64 us, after its report, and conversion 1 reports at
+# 2.635 us. Maxima are taken from 0.30 us on, after the power-up transient.
 
 proc write_deck {name title range plus minus} {
     global vdd nextCode common stop settled saved pairs
@@ -84,7 +82,7 @@ vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)
 vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})
 vpd     pd_s    0 0
 
-.tran 5n ${stop}u
+.tran 5n ${stop}u uic
 .control
 save $vectors
 run
