@@ -371,7 +371,7 @@ a minimum inverter, which keeps the NOR inputs stiff. No transistor was
 added. The release takes 1.48 ns at typical (1.29 ns before) and the phase
 delay 1.62 ns (1.50 ns). Copies of the switch_drive deck that save every
 net of a bbm and of phase_drive gave the largest voltage across any
-thin-oxide device as follows.
+thin-oxide device as follows, with the phase_drive delay pmos at 1.6 um.
 
 .. list-table::
    :header-rows: 1
@@ -390,10 +390,15 @@ thin-oxide device as follows.
      - 1.826, 1.459
 
 The bbm maximum after the change falls at wake-up, where the driver supply
-dips to -0.13 V to -0.21 V inside supply_guard while ``bit`` is high. The
-same switch_drive runs moved the delay to 3.85, 5.00 and 3.27 ns (at most
-6) and the non-overlap to 2.17, 2.85 and 1.76 ns (at least 1) at typical,
-slow_cold and fast_hot.
+dips to -0.13 V to -0.21 V inside supply_guard while ``bit`` is high.
+
+The longer delays then missed the 6 ns driver delay at the crossing of ss
+devices, 85 C, 1.08 V and VDDH at 3.0 V (6.22 ns, ``make crossings``). The
+phase_drive delay pmos is now 0.3 x 1.3 um, as in bbm. ``signoff sim
+signoff/sar_adc.toml switch_drive`` gives a delay of 3.54, 4.60 and 3.01 ns
+and a non-overlap of 1.87, 2.45 and 1.51 ns at typical, slow_cold and
+fast_hot, the same bench on ``sweeps/crossings.toml`` 5.71 ns at that
+crossing, and the slow nodes stay within 118 mV of the rails.
 
 The switch_drive bench no longer holds the top plate on an ideal 0.8 V
 source. The top plate, with 300 fF of route, is held through sw_top from
@@ -489,24 +494,58 @@ the converter is given by the design (1.7).
 3.4 CI budget
 -------------
 
-The rate of about 150 s of CPU per simulated microsecond is four times the
-40 s that the architecture budgets. CI holds the sine record at typical
-(four runs of 4.7 us and the 3.75 us synthesised-logic run) and the DC set at
-three corners (three runs of 3.7 us to 4.7 us each), about 10500 CPU seconds
-on eight cores. The benches that break the budget are offset (20 mismatch
-samples, 55 us), gain (14 us over the corners), wakeup (14 us) and powerdown
-(11 us), which together would add about 14000 CPU seconds. They run from
-``make long`` and their rows stay on the pending list.
+CI runs every transistor row at the corners that the specification names:
+the sine record and the synthesised-logic run at typical, the DC set, gain,
+wake-up and power-down at three corners, and the 20 offset samples at
+typical, 160 us of whole-converter time in 49 ngspice runs, besides the
+block benches. Each whole-converter bench prints its CPU per simulated us.
+The following attempts were made, in order, against the 30 minutes that
+CI may take on eight cores.
 
-What was tried, in order: gear at reltol 1e-3 and trapezoidal integration
-(2.6 times faster than gear at 1e-4, same codes and top plates), a 5 ns step
-limit (12 %), looser voltage and charge tolerances (slower, dropped), DATA
-read at the bridge (88 devices fewer), the KLU solver (twelve times faster at
-slow_cold, 15 % at typical), records split over parallel runs, and a lower
-priority for the converter runs so that the longest single run, the
-synthesised logic at about 1000 s, is not stretched. The remaining cost is
-PSP evaluation of about 1900 devices. A leaner bbm and ls_hv (1640 of the
-devices) is the next step.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Effect
+     - Kept
+   * - Leaner drivers (2.6): 863 transistors in the schematic deck instead
+       of about 1950
+     - Clean-clone CI of commit 320b938 took 2602 s and of commit 2d7adaa
+       2268 s, at 75 s to 115 s of CPU per simulated us under load
+     - yes
+   * - ``xtrtol`` 2 to 7. ngspice cuts trtol from 7 to 1 for the whole
+       deck when it holds an XSPICE device (the co-simulated sar_ctrl)
+     - An offset run took 20 % (2) to 41 % (5 and 7) less CPU, and its top
+       plates stayed within 0.01 mV of gear at reltol 1e-4 up to 5. At
+       fast_hot the first DC-set run then read 0, 256 and 511 (2), 2, 258
+       and 509 (3), 0, 256 and 513 (4) and 1, 256 and 513 (5), where trtol
+       1 and gear at 1e-4 read 0, 256 and 512: the top plates agreed to
+       0.01 mV, but the comparator decided the last trials on 1 mV the
+       other way
+     - no
+   * - Parallel fingers of the drawn cells merged (``make merged``,
+       ``scripts/merge_fingers.tcl``): Magic extracts every finger as its
+       own transistor, 993 transistors in the deck, 862 once merged
+     - An offset run alone on the machine took 139 s of CPU instead of
+       209 s, and the DC set at typical 56.5 s per simulated us with every
+       code right
+     - yes
+   * - switch_drive stepped at 40 ps instead of 20 ps
+     - 125 s of CPU a corner instead of 270 s, no figure moved by more
+       than 6 ps or 1 mV
+     - yes
+   * - A 5 ns step limit in the synthesised-logic run
+     - it lost the second and third codes (1.9)
+     - no
+
+Merging keeps every extracted capacitance and hands each group of fingers
+to the model as one device with ng fingers. In a short deck at typical, a
+merged sw_in_16 charging 1 pF from 0 V towards 1.6 V reached 1.5 V at
+2.011 ns and its 16 extracted fingers at 2.013 ns, and both settled to the
+same voltage. The 2052 cap_cmim units of the DAC, each a 55 mohm resistor
+and a capacitor in the kit's model, take about a quarter of the matrix load
+time of an offset run, as a run with the resistors taken out showed, but
+they are the kit's device and stay.
 
 4. Benches
 ==========

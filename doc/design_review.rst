@@ -253,7 +253,7 @@ test or run that covers it.
      - An overload on one input overstresses the comparator input.
      - serious
      - The safe input is the overload limit that the overrange run
-       measures, 1.64 V in range A and 1.97 V in range B, stated in the
+       measures, 1.66 V in range A and 1.97 V in range B, stated in the
        README.
      - ``make overrange``, recorded in "sar_adc runs outside CI"; the
        shortfall against the plan is listed as ``overrange_margin``.
@@ -265,8 +265,9 @@ test or run that covers it.
    * - DR-22
      - 40 s per simulated us does not follow from 900 devices.
      - serious
-     - 863 MOS devices in the converter deck, stiff supplies in the harness
-       and no shunts.
+     - 863 MOS devices in the converter deck, the drawn cells simulated
+       with their parallel fingers merged (862 transistors in the simulated
+       deck instead of 993), stiff supplies in the harness and no shunts.
      - The CPU per simulated us of each converter bench and CI's wall
        time, recorded in the README.
    * - DR-23

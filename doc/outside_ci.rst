@@ -102,7 +102,10 @@ The crossing corners follow. Each carries VDDH as a parameter, and
      - bcs
 
 The following table gives the figures that the rows judge, from one run of
-``make crossings`` (29 runs, 20 minutes on two cores). Every row was met.
+``make crossings`` on commit 0577340 (29 runs on two cores). Every row was
+met. With the delay
+pmos at 1.6 um, a run before it gave a driver delay of 6.22 ns at slow_hot,
+which missed the row (design notes, section 2.11).
 
 .. list-table::
    :header-rows: 1
@@ -128,15 +131,15 @@ The following table gives the figures that the rows judge, from one run of
      - 0.153
      - 0.199
    * - switch_drive, delay (at most 6 ns)
-     - 5.814
-     - 4.302
-     - 3.496
-     - 4.383
+     - 5.708
+     - 3.853
+     - 3.213
+     - 4.294
    * - switch_drive, non-overlap (at least 1 ns)
-     - 3.322
-     - 2.574
-     - 1.926
-     - 2.324
+     - 3.209
+     - 2.114
+     - 1.627
+     - 2.238
    * - supply_guard, hold and off (1)
      - 1, 1
      - 1, 1
@@ -154,31 +157,31 @@ The supply pairings of ``switch_drive`` and ``supply_guard`` follow.
      - Hold, off
      - Guard current from VDDH (nA)
    * - slow_cold, 1.08 V and 3.6 V
-     - 4.279
-     - 2.133
+     - 4.412
+     - 2.266
      - 1, 1
      - 23.8
    * - slow_cold, 1.32 V and 3.0 V
-     - 3.524
-     - 1.805
+     - 3.416
+     - 1.699
      - 1, 1
      - 0.145
    * - fast_hot, 1.08 V and 3.6 V
-     - 4.035
-     - 2.367
+     - 3.588
+     - 1.904
      - 1, 1
      - 45.7
    * - fast_hot, 1.32 V and 3.0 V
-     - 3.728
-     - 2.157
+     - 3.299
+     - 1.721
      - 1, 1
      - 6.54
 
-``powerdown`` at fast_hot_vddd_low gave 0.0869 uA on the analog and
+``powerdown`` at fast_hot_vddd_low gave 0.0918 uA on the analog and
 reference rails and VDDH (1 uA row) and a lowest top plate of -0.103 V, with
-VDDA at 52.1 nA and VDDD at 129.5 nA. At fast_hot with VDDD equal to VDDA
-only the VDDD current differs (140.1 nA), so the 50 mV split leaves no VDDA
-gate half on.
+VDDA at 52.1 nA and VDDD at 121.4 nA. In an earlier run at fast_hot with
+VDDD equal to VDDA only the VDDD current differed (140.1 nA against
+129.5 nA), so the 50 mV split leaves no VDDA gate half on.
 
 ``sw_in_ron`` has no row of its own. Its largest on-resistance of sw_in_16
 at 1.6 V, against the 400 ohm of the drawn row ``sw_in_16_ron`` at the CI
@@ -213,15 +216,13 @@ section 2.10, and is listed as ``crossing_sw_in_ron``.
 0 V and at VDDH with the other at 0.8 V, and the pin limits (one input at
 1.6 V and the other at 0 V, both ways), each followed by an in-range
 conversion of the code centre nearest 0.1 V (554 in range A, 544 in range
-B). The overload steps in at 0.40 us, before the first tracking phase. A
-flattened netlist gives the 425 sg13_lv devices, the run saves the nets
-they touch, and the largest voltage between any two terminals of each is
-taken from 0.30 us on, after the start-up ringing of the trapezoidal rule.
-The overload is judged on the comparator and vcm_buffer, the only
-thin-oxide blocks that an input reaches through the top plates and VCMB.
-The figures below come from the runs on commit 44ba78e, before the reset
-state of the design notes, section 1.7, and before the converter runs
-started from power-up.
+B). Every run starts from power-up, and the overload steps in at 0.40 us,
+before the first tracking phase. A flattened netlist gives the 421 sg13_lv
+devices, the run saves the nets they touch, and the largest voltage between
+any two terminals of each is taken from 0.30 us on, after the power-up
+transient. The overload is judged on the comparator and vcm_buffer, the
+only thin-oxide blocks that an input reaches through the top plates and
+VCMB. The figures below come from the run on commit a7cc187.
 
 The following table gives the cases. The in-range conversion after every
 case read its ideal code at every corner.
@@ -235,38 +236,45 @@ case read its ideal code at every corner.
      - Comparator and buffer, largest (V)
    * - A, VINP 0 V
      - 169, 170, 170 (ideal 170)
-     - 0.335, 0.303, 0.352
-     - 1.425, 1.370, 1.490
+     - 0.336, 0.303, 0.352
+     - 1.428, 1.369, 1.495
    * - A, VINP at VDDH
-     - 1023, 511, 896 (ideal 1023)
-     - -1.635, -1.431, -1.839
-     - 2.832, 2.507, 3.158
+     - 511, 511, 896 (ideal 1023)
+     - -1.654, -1.442, -1.867
+     - 2.853, 2.519, 3.186
    * - A, VINP 1.6 V, VINN 0 V
      - 1023, 1023, 1023
-     - -0.245, -0.286, -0.225
-     - 1.444, 1.371, 1.543
+     - -0.246, -0.286, -0.225
+     - 1.442, 1.371, 1.543
    * - A, VINP 0 V, VINN 1.6 V
      - 0, 0, 0
-     - -0.199, -0.221, -0.193
-     - 1.406, 1.370, 1.520
+     - -0.198, -0.221, -0.193
+     - 1.423, 1.369, 1.520
    * - B, VINP 0 V
      - 255, 255, 255 (ideal 256)
      - 0.342, 0.318, 0.340
      - 1.365, 1.313, 1.483
    * - B, VINP at VDDH
      - 1023, 1023, 768 (ideal 1023)
-     - -1.095, -0.932, -1.249
-     - 2.294, 2.012, 2.568
+     - -1.101, -0.932, -1.263
+     - 2.301, 2.012, 2.583
    * - B, pin limits
      - 1023 and 0 at every corner
-     - -0.003 to -0.050
-     - 1.425, 1.296, 1.474 at worst
+     - 0.007 to -0.050
+     - 1.427, 1.340, 1.475 at worst
+
+Outside the comparator and buffer, no thin-oxide device passes 1.45 V in
+any case: phase_drive reaches 1.297, 1.213 and 1.447 V and bbm 1.288, 1.203
+and 1.441 V at typical, slow_cold and fast_hot, whatever the input. Before
+the change of design notes, section 2.11, bbm's slow nodes put 1.64 V to
+1.89 V and phase_drive 1.83 V on thin oxide at every conversion.
 
 The overload limit was bisected at fast_hot, where the pin cases put the
-most voltage on the comparator and buffer, in seven steps of 15.6 mV between
-1.6 V and VDDH with the other input at 0.8 V. A step passes when those
-devices stay within 1.6 V and the next conversion is within 2 LSB. Every
-failing step failed on the comparator's input pair, never on the next code.
+most voltage on the comparator and buffer, in seven steps between 1.6 V and
+VDDH with the other input at 0.8 V, the last 15.6 mV wide. A step passes
+when those devices stay within 1.6 V and the next conversion is within
+2 LSB. Every failing step failed on the comparator's input pair, never on
+the next code.
 
 .. list-table::
    :header-rows: 1
@@ -277,8 +285,8 @@ failing step failed on the comparator's input pair, never on the next code.
      - Fails at (V)
    * - A
      - VINP
-     - 1.6469
      - 1.6625
+     - 1.6782
    * - A
      - VINN
      - 1.6782
@@ -293,22 +301,13 @@ failing step failed on the comparator's input pair, never on the next code.
      - 1.9907
 
 The limits fall short of the 1.75 V and 2.1 V that the architecture
-expected. An input at VDDH pulls a top plate to -1.4 V to -1.8 V at the
-first trial, not the -0.7 V that a clamp by the sw_top junction would give,
-and folds the code back into the range at slow_cold and fast_hot. The charge
-loss starts inside the bisection range: at fast_hot, 1.85 V on VINP in range
-A reads 925 against about 959, and 2.1 V in range B reads 917 against about
-927. A 1 ns overload edge while the top plates float lifts a top plate to
-1.93 V (typical) and 2.01 V (fast_hot).
-
-In every case, whatever the input, thin-oxide devices outside the
-comparator and buffer pass 1.6 V. The ``p_free`` and ``n_free`` nodes of
-bbm rise about 0.58 V above the driver supply at the start of every trial
-sequence, which puts 1.78 V (typical), 1.64 V to 1.66 V (slow_cold) and
-1.87 V to 1.89 V (fast_hot) on their long-channel inverters and on the
-NAND inputs they drive. ``phase_late`` in phase_drive dips about 0.4 V below
-ground at every tracking start, 1.83 V at fast_hot. This is listed as
-``lv_overshoot``.
+expected, and stand in the pending list as ``overrange_margin``. An input at
+VDDH pulls a top plate to -1.4 V to -1.9 V at the first trial, not the
+-0.7 V that a clamp by the sw_top junction would give, and folds the code
+back into the range at every corner in range A and at fast_hot in range B.
+The charge loss starts inside the bisection range: at fast_hot, 1.85 V on
+VINP in range A reads 925 against about 959, and 2.1 V in range B reads 918
+against about 927.
 
 4. Supply order
 ===============
@@ -316,7 +315,8 @@ ground at every tracking start, 1.83 V at fast_hot. This is listed as
 ``make supply_order`` ramps the late supply at 1.5 us, with the inputs at
 1.6 V, RST_N low until both supplies are up, PD high and CLK running, at
 typical and fast_hot. A supply counts as missing until the late rail starts
-its ramp. The figures follow, typical and fast_hot.
+its ramp. The figures follow, typical and fast_hot, from the run on commit
+a7cc187.
 
 .. list-table::
    :header-rows: 1
@@ -325,17 +325,21 @@ its ramp. The figures follow, typical and fast_hot.
      - VDDH first
      - VDDA first
    * - Current into each input pin
-     - 681.6 and 763.5 uA at 0 us, while VDDH ramps
-     - 681.6 and 763.5 uA from 0 to 1.5 us
+     - 635.6 and 714.5 uA at 0 us, while VDDH ramps
+     - 635.6 and 714.5 uA from 0 to 1.5 us
    * - VREFP into VREFN, upper bound
-     - 35.7 and 26.0 uA, while the VREFN switches discharge the plates
-     - 0.06 and 0.07 uA
+     - 257.6 and 274.4 uA, for about 2 ns as VDDA rises, while VREFN takes
+       2.1 mA from the plates
+     - 0 and 0.001 uA
    * - Switch gates while a supply is missing
-     - tracking and VCMB lines at most 0.19 V, reference gates and top_on at most 0.11 V, pmos lines at VDDH
-     - every gate at most 0.084 V
+     - tracking lines at most 0.18 V, reference gates and top_on at most
+       0.11 V, pmos lines at VDDH
+     - every gate at most 0.083 V
 
 The input current is the input back-driving the unpowered VDDH rail through
 the sw_in pmos junctions, which DR-6 expects, so no input may exceed 0.3 V
-while VDDH is off. No VREFP switch turned on in either order (its gates
-stayed at or below 0.4 mV while the VREFN switches conducted), so no supply
-order connects VREFP to VREFN or an input to a reference through a switch.
+while VDDH is off. No VREFP switch turned on in either order. In the VDDH
+first order the VREFP gates stayed at or below 0.5 mV while VDDA rose and
+the upper bound peaked, so that current did not pass through a pair of
+reference switches. Where it went was not traced. The previous record of
+this run, before the thin-oxide and finger changes, gave 35.7 and 26.0 uA.

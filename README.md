@@ -91,8 +91,7 @@ The project's own measurement of LU.b and the wide-metal spacing rules
 passes on every drawn cell. `signoff run signoff/sar_adc.toml` ends SIGNOFF
 OPEN: the real-number model, the logic bench and flow, the datasheet and
 their faults are not built yet, and stand in `signoff/pending` with the
-open items `hv_ratings`, `crossing_sw_in_ron`, `lv_overshoot` and
-`overrange_margin`. The design review, the
+open items `hv_ratings`, `crossing_sw_in_ron` and `overrange_margin`. The design review, the
 design notes and the runs outside CI are in `doc/`.
 
 ![drawn cells](doc/drawn_cells.png)
@@ -102,11 +101,13 @@ design notes and the runs outside CI are in `doc/`.
     make            # one typical conversion run: the DC set at typical
     make check      # tcltests, signoff run on every configuration in signoff/, own rule script
     make layout     # the drawn cells, GDS in build/layout
+    make merged     # their extraction with parallel fingers merged, which the benches simulate
     make rules      # LU.b and wide-metal spacing measured on every drawn cell
 
 `make CORNER=slow_cold` runs the DC set at another corner. The runs outside
-CI are `make crossings`, `make overrange` and `make supply_order`. Their
-results are recorded in "sar_adc runs outside CI".
+CI are `make crossings`, `make -j5 overrange` and `make -j2 supply_order`,
+where `-j` runs the corners side by side. Their results are recorded in
+"sar_adc runs outside CI".
 
 ## 4. Integration
 
@@ -146,7 +147,7 @@ right ("sar_adc runs outside CI", section 3).
 | Input | Range A | Range B |
 |---|---|---|
 | Converted | 0.2 V to 1.4 V per side | 0 V to 1.6 V per side |
-| Safe | 0 V to 1.64 V per side | 0 V to 1.97 V per side |
+| Safe | 0 V to 1.66 V per side | 0 V to 1.97 V per side |
 | Beyond the safe input | the comparator's thin oxide is overstressed, and from about 1.85 V the code folds back into the range | as range A, from about 2.1 V |
 
 ## 5. Tools
