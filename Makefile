@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 
 SIGNOFF_CONFIG := signoff/sar_adc.toml
-CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS        := $(filter-out %.limits.toml %.cells.toml %.rows.toml,$(wildcard signoff/*.toml))
 CORNERS        := typical slow_cold fast_hot
 CORNER         ?= typical
 JOBS           ?= 8
