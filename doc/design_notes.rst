@@ -538,6 +538,10 @@ CI may take on eight cores.
      - it lost the second and third codes (1.9)
      - no
 
+Clean-clone CI of commit aa18c5f then took 1620 s on eight cores with
+nothing else running, one offset sample rerun with gear included, within
+the 30 minutes. Its rates are in the README.
+
 Merging keeps every extracted capacitance and hands each group of fingers
 to the model as one device with ng fingers. In a short deck at typical, a
 merged sw_in_16 charging 1 pF from 0 V towards 1.6 V reached 1.5 V at

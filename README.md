@@ -38,52 +38,48 @@ included.
 ## 2. Results
 
 The following table gives the figures of the whole of `.ci/run` on a clean
-clone of commit 0484152, the last rehearsal with the present circuits and
-integration settings, which took 36 minutes (2157 s) on eight cores while
-another four simulations shared them. Every figure comes from the
-transistors: the schematic with estimated wire loads, and the drawn switches
-and level shifter as their capacitance-only extraction. The offset rows take
-20 fixed-seed mismatch samples at typical. The power-down current is the
-sum of the magnitudes of that run's rail currents, as the bench now adds
-them (it added VCM's current of -2.2 nA to -2.5 nA with its sign).
+clone of commit aa18c5f, which took 27 minutes (1620 s) on eight cores with
+nothing else running. Every figure comes from the transistors: the
+schematic with estimated wire loads, and the drawn switches and level
+shifter as their capacitance-only extraction with parallel fingers merged.
+The offset rows take 20 fixed-seed mismatch samples at typical. The
+power-down current is the sum of the magnitudes of the rail currents.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | SNDR, 16-sample sine at 7/16 of 1 MS/s, range A (dB) | at least 56 | 61.47 | | | `sine` |
-| Power at 1 MS/s (uW) | at most 250 | 94.5 | | | `sine` |
-| of which VDDA, VDDH, VREFP, VDDD (uW) | | 21.2, 36.5, 9.6, 27.2 | | | `sine` |
+| Power at 1 MS/s (uW) | at most 250 | 96.8 | | | `sine` |
+| of which VDDA, VDDH, VREFP, VDDD (uW) | | 21.4, 36.4, 9.6, 29.5 | | | `sine` |
 | DC-set error, both ranges (LSB) | at most 2 | 0 | 0 | 0 | `dc_set` |
-| Lowest top plate in the DC set (V) | at least -0.3 | -0.078 | -0.121 | -0.055 | `dc_set` |
-| Gain ratio, range B to range A (0.750000 from the netlist) | 0.74625 to 0.75375 | 0.750011 | 0.750011 | 0.750006 | `gain` |
-| Offset, range A and range B, mean minus and plus 3 sigma (LSB) | within 10 | -3.53 to 3.83 | | | `offset` |
+| Lowest top plate in the DC set (V) | at least -0.3 | -0.078 | -0.120 | -0.054 | `dc_set` |
+| Gain ratio, range B to range A (0.750000 from the netlist) | 0.74625 to 0.75375 | 0.750007 | 0.750012 | 0.750012 | `gain` |
+| Offset, range A and range B, mean minus and plus 3 sigma (LSB) | within 10 | -3.45 to 3.85 | | | `offset` |
 | Wake-up to a code within 1 LSB of the settled one (us) | at most 2 | 1.598 | 1.598 | 1.598 | `wakeup` |
-| VCMB at the first sample against the third (mV) | within 5 | -0.040 | -0.353 | 0.068 | `wakeup` |
-| Power-down current, analog, reference and VDDH rails (uA) | at most 1 | 0.0213 | 0.0088 | 0.0918 | `powerdown` |
-| Lowest top plate in the power-down entry (V) | at least -0.3 | -0.149 | -0.208 | -0.103 | `powerdown` |
+| VCMB at the first sample against the third (mV) | within 5 | -0.037 | -0.355 | 0.069 | `wakeup` |
+| Power-down current, analog, reference and VDDH rails (uA) | at most 1 | 0.0214 | 0.0089 | 0.0918 | `powerdown` |
+| Lowest top plate in the power-down entry (V) | at least -0.3 | -0.149 | -0.207 | -0.103 | `powerdown` |
 | VCM buffer phase margin, worst of two loads (deg) | at least 60 | 72.7 | 75.0 | 70.5 | `vcm` |
-| VCMB within 5 mV after power-down release (us) | at most 0.5 | 0.170 | 0.281 | 0.109 | `vcm` |
-| Driver delay, non-overlap included (ns) | at most 6 | 3.80 | 4.46 | 3.44 | `switch_drive` |
-| Non-overlap at the switch gates (ns) | at least 1 | 2.14 | 2.31 | 1.95 | `switch_drive` |
+| VCMB within 5 mV after power-down release (us) | at most 0.5 | 0.170 | 0.280 | 0.109 | `vcm` |
+| Driver delay, non-overlap included (ns) | at most 6 | 3.54 | 4.60 | 3.01 | `switch_drive` |
+| Non-overlap at the switch gates (ns) | at least 1 | 1.87 | 2.45 | 1.51 | `switch_drive` |
 | Comparator decision at 0.25 LSB (ns) | at most 15 | 0.82 | 1.39 | 0.64 | `comparator` |
 | ls_hv hold without driver supply, switches off without VDDA | met | met | met | met | `supply_guard` |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | `reset` |
 
-The whole-converter deck holds 863 MOS devices. Each converter bench prints
-its CPU per simulated microsecond, which the following table gives for the
-same run, where up to five runs shared each core. The offset samples' rates
-were not kept from that run and come from the first rehearsal, of commit
-fe28907, whose decks found an operating point instead of starting from
-power-up. The rates meet the budget of 80 s but not the goal of 40 s, and
-CI misses its 30-minute aim.
+The whole-converter deck as simulated holds 862 MOS devices, with the
+drawn cells' parallel fingers merged (993 without). Each converter bench
+prints its CPU per simulated microsecond, which the following table gives
+for the same run, where more runs than cores were started at once. The
+rates meet the budget of 80 s but not the goal of 40 s.
 
 | Bench | Simulated per corner (us) | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| `sine`, four runs and the synthesised-logic run | 18.8 | 74.8, logic run 482 s | | |
-| `dc_set` | 12.1 | 72.3 | 74.1 | 114.7 (1 rerun) |
-| `gain` | 5.4 | 65.9 | 69.7 | 65.0 |
-| `wakeup` | 4.25 | 71.0 | 73.7 | 66.8 |
-| `powerdown` | 6.1 | 34.6 | 38.6 | 33.2 |
-| `offset`, 19 of 20 samples | 2.68 | 53.7 to 81.8, 2 reruns at 176.5 and 265.9 | | |
+| `sine`, four runs and the synthesised-logic run | 18.8 | 73.2, logic run 613 s | | |
+| `dc_set` | 12.1 | 71.1 | 74.0 | 71.5 |
+| `gain` | 5.4 | 68.2 | 71.1 | 67.6 |
+| `wakeup` | 4.25 | 54.8 | 62.9 | 56.2 |
+| `powerdown` | 6.1 | 26.9 | 30.2 | 27.5 |
+| `offset`, 20 samples | 2.68 | 52.7 to 69.0, 1 rerun at 213.3 | | |
 
 The drawn cells pass the kit's DRC and LVS in `signoff/sar_adc_drawn.toml`,
 which ends SIGNOFF PASS, with one row on each cell alone at every corner.
@@ -91,8 +87,8 @@ The project's own measurement of LU.b and the wide-metal spacing rules
 passes on every drawn cell. `signoff run signoff/sar_adc.toml` ends SIGNOFF
 OPEN: the real-number model, the logic bench and flow, the datasheet and
 their faults are not built yet, and stand in `signoff/pending` with the
-open items `hv_ratings`, `crossing_sw_in_ron` and `overrange_margin`. The design review, the
-design notes and the runs outside CI are in `doc/`.
+open items `hv_ratings`, `crossing_sw_in_ron` and `overrange_margin`. The
+design review, the design notes and the runs outside CI are in `doc/`.
 
 ![drawn cells](doc/drawn_cells.png)
 
