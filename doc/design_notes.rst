@@ -511,7 +511,8 @@ CI may take on eight cores.
    * - Leaner drivers (2.6): 863 transistors in the schematic deck instead
        of about 1950
      - Clean-clone CI of commit 320b938 took 2602 s and of commit 2d7adaa
-       2268 s, at 75 s to 115 s of CPU per simulated us under load
+       2268 s, at 76 s to 103 s of CPU per simulated us in the runs that
+       did not stop
      - yes
    * - ``xtrtol`` 2 to 7. ngspice cuts trtol from 7 to 1 for the whole
        deck when it holds an XSPICE device (the co-simulated sar_ctrl)
