@@ -150,7 +150,7 @@ fault was in the transistor-level timing. The 50 flip-flops hung on the one
 buf_1 that drives CLK from the bench, and CLK rose in 1.3 ns.
 
 A buf_16 between the bench's buf_1 and the flip-flops gave a 0.14 ns edge
-and the right first code in a 1.75 us trial run. Synthesis now puts a buf_8
+and the right first code in a 1.75 us copy of the logic deck. Synthesis now puts a buf_8
 clock root after the CLK port (``clkbufmap`` in ``logic/synth.tcl``), as the
 flow's clock tree would. A copy of the sine bench's logic deck on that
 netlist at typical converts 700, 341 and 1000 and gives 29.5 uW on VDDD,
@@ -527,9 +527,11 @@ CI may take on eight cores.
    * - Parallel fingers of the drawn cells merged (``make merged``,
        ``scripts/merge_fingers.tcl``): Magic extracts every finger as its
        own transistor, 993 transistors in the deck, 862 once merged
-     - An offset run alone on the machine took 139 s of CPU instead of
-       209 s, and the DC set at typical 56.5 s per simulated us with every
-       code right
+     - Offset sample 1 took 139 s of CPU (``signoff sim
+       signoff/sar_adc.toml offset --samples 2``, with other runs on the
+       machine) where its deck on the unmerged netlists took 209 s alone,
+       and the DC set at typical ran at 56.5 s per simulated us with every
+       code right (``signoff sim signoff/sar_adc.toml dc_set``)
      - yes
    * - switch_drive stepped at 40 ps instead of 20 ps
      - 125 s of CPU a corner instead of 270 s, no figure moved by more
