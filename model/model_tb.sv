@@ -13,7 +13,7 @@
 module model_tb;
 
   localparam real PERIOD = 62.5;
-  localparam real STEP   = 2.5;      // input update, a divisor of half a period
+  localparam real STEP   = 6.25;     // input update, a divisor of half a period
   localparam int  SKIP   = 2;        // conversions after wake-up not recorded
 
   logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0, range_sel = 1'b0;
@@ -94,12 +94,17 @@ module model_tb;
   int  index = -SKIP;
   real differential;
 
+  // The updates fall 1 ps ahead of the grid that the clock edges lie on, so
+  // that the model never reads an input older than one update at an edge.
   initial begin
     vinp = vcm;
     vinn = vcm;
+    #(STEP - 0.001);
     forever begin
-      #(STEP);
-      if (!trk_hi && index >= 0) continue;
+      if (!trk_hi && index >= 0) begin
+        #(STEP);
+        continue;
+      end
       if (sine)
         differential = amplitude * $sin(2.0 * 3.141592653589793 * cycles / samples
                                         * $realtime / 1000.0);
@@ -109,6 +114,7 @@ module model_tb;
         differential = point_input[(index < 0) ? 0 : ((index < samples) ? index : samples - 1)];
       vinp = vcm + differential / 2;
       vinn = vcm - differential / 2;
+      #(STEP);
     end
   end
 

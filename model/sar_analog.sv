@@ -155,7 +155,7 @@ module sar_analog (
       c_total[side] = top_par;
       for (int g = 0; g < GROUPS; g++) c_total[side] += c_group[side][g];
     end
-    cmp_offset = mismatch_scale * cmp_offset_sigma * gauss();
+    cmp_offset = cmp_offset_sigma * gauss();
 
     for (int side = 0; side < 2; side++) begin
       for (int g = 0; g < GROUPS; g++) begin
@@ -167,6 +167,7 @@ module sar_analog (
       v_track[side] = 0.0;
       q[side]       = 0.0;
       tracked(side);
+      sums(side);
     end
     vin_last[PLUS]  = vinp;
     vin_last[MINUS] = vinn;
@@ -305,6 +306,7 @@ module sar_analog (
       end
       if (joined > 0.0) v_track[side] = charge / joined;
       tracked(side);
+      sums(side);
     end
     lowest();
   endtask
@@ -312,41 +314,78 @@ module sar_analog (
   //----------------------------------------------------------------------------
   // Top plates
   //----------------------------------------------------------------------------
-  function automatic real top(input int side, input real now);
-    real sum;
-    if (top_closed) return vcmb;
-    sum = q[side];
-    for (int g = 0; g < GROUPS; g++) sum += c_group[side][g] * bottom(side, g, now);
-    return sum / c_total[side];
+  // Sums over the groups of one side, kept up to date at every switch change:
+  // the settled charge of the reference, floating and VCMB groups, the
+  // tracked capacitance and the capacitance at VREFP.
+  real fixed_sum [2];
+  real track_c [2];
+  real upper_c [2];
+
+  function automatic void sums(input int side);
+    fixed_sum[side] = 0.0;
+    track_c[side]   = 0.0;
+    upper_c[side]   = 0.0;
+    for (int g = 0; g < GROUPS; g++)
+      case (connection[side][g])
+        TRACK:     track_c[side] += c_group[side][g];
+        COMMON:    fixed_sum[side] += c_group[side][g] * vcmb;
+        REFERENCE: begin
+          fixed_sum[side] += c_group[side][g] * vb_target[side][g];
+          if (vb_target[side][g] == vrefp) upper_c[side] += c_group[side][g];
+        end
+        default:   fixed_sum[side] += c_group[side][g] * vb_start[side][g];
+      endcase
   endfunction
 
   // The lowest top plate is taken at the settled bottom plates, which is the
   // far end of every exponential step, while sw_top is open. Closed, the top
   // plates sit at VCMB.
   function automatic real settled(input int side);
-    real sum;
-    sum = q[side];
+    if (top_closed) return vcmb;
+    return (q[side] + fixed_sum[side] + track_c[side] * v_track[side]) / c_total[side];
+  endfunction
+
+  // Steps older than 40 time constants have settled to far below a microvolt.
+  function automatic real top(input int side, input real now);
+    real residue, elapsed;
+    if (top_closed) return vcmb;
+    residue = 0.0;
     for (int g = 0; g < GROUPS; g++)
-      case (connection[side][g])
-        TRACK:     sum += c_group[side][g] * v_track[side];
-        COMMON:    sum += c_group[side][g] * vcmb;
-        REFERENCE: sum += c_group[side][g] * vb_target[side][g];
-        default:   sum += c_group[side][g] * vb_start[side][g];
-      endcase
-    return sum / c_total[side];
+      if (connection[side][g] == REFERENCE) begin
+        elapsed = now - t_change[side][g] - dac_delay;
+        if (elapsed <= 0.0)
+          residue += c_group[side][g] * (vb_target[side][g] - vb_start[side][g]);
+        else if (elapsed < 40.0 * dac_tau)
+          residue += c_group[side][g] * (vb_target[side][g] - vb_start[side][g])
+                     * $exp(-elapsed / dac_tau);
+      end
+    return settled(side) - residue / c_total[side];
   endfunction
 
   task automatic lowest();
     real p, n;
-    if (top_closed) begin
-      p = vcmb;
-      n = vcmb;
-    end else begin
-      p = settled(PLUS);
-      n = settled(MINUS);
-    end
+    p = settled(PLUS);
+    n = settled(MINUS);
     if (p < top_min) top_min = p;
     if (n < top_min) top_min = n;
+  endtask
+
+  // DAC update in the trials: only the groups whose bit changed move
+  task automatic retarget(input real now);
+    real target;
+    for (int side = 0; side < 2; side++)
+      for (int g = 0; g < GROUPS; g++)
+        if (connection[side][g] == REFERENCE) begin
+          target = reference(side, g);
+          if (target != vb_target[side][g]) begin
+            vb_start[side][g] = bottom(side, g, now);
+            fixed_sum[side]  += c_group[side][g] * (target - vb_target[side][g]);
+            upper_c[side]    += (target == vrefp ? 1.0 : -1.0) * c_group[side][g];
+            vb_target[side][g] = target;
+            t_change[side][g]  = now;
+          end
+        end
+    lowest();
   endtask
 
   // sw_top opens: the top-plate charge is held with kT/C of the tracked load
@@ -369,7 +408,9 @@ module sar_analog (
   //----------------------------------------------------------------------------
   always @(vinp or vinn) integrate_to($realtime);
 
-  always @(trk_hi or trk_lo or cm_lo or dac_p or dum_n) update($realtime);
+  always @(trk_hi or trk_lo or cm_lo) update($realtime);
+
+  always @(dac_p or dum_n) retarget($realtime);
 
   always @(bias_en) begin
     if (bias_en) vcmb = vcm;
@@ -386,20 +427,14 @@ module sar_analog (
   // Decision at the comparator clock: the DAC residue at this instant, the
   // reference noise on every unit at VREFP, offset and input noise
   always @(posedge cmp_clk) begin : decide
-    real now, p, n, noise, upper [2];
+    real now, p, n, noise;
     now = $realtime;
     integrate_to(now);
     p = top(PLUS, now);
     n = top(MINUS, now);
     noise = ref_noise * gauss();
-    for (int side = 0; side < 2; side++) begin
-      upper[side] = 0.0;
-      for (int g = 0; g < GROUPS; g++)
-        if (connection[side][g] == REFERENCE && vb_target[side][g] == vrefp)
-          upper[side] += c_group[side][g];
-    end
-    p += noise * upper[PLUS] / c_total[PLUS];
-    n += noise * upper[MINUS] / c_total[MINUS];
+    p += noise * upper_c[PLUS] / c_total[PLUS];
+    n += noise * upper_c[MINUS] / c_total[MINUS];
     top_p = p;
     top_n = n;
     cmp <= #1 (n - p + cmp_offset + cmp_sigma * gauss()) > 0.0;

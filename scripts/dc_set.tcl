@@ -6,6 +6,8 @@
 set here [file dirname [info script]]
 source [file join $here measure.tcl]
 source [file join $here converter.tcl]
+source [file join $here model_params.tcl]
+source [file join $here sar_model.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 
@@ -100,6 +102,39 @@ foreach name $names part $parts {
     set simulated [expr {$simulated + 0.70 + [llength $part] / 2}]
 }
 
+#-------------------------------------------------------------------------------
+# Model on the same points
+#-------------------------------------------------------------------------------
+# Without noise or mismatch, as the transistor runs have neither, and with its
+# parameters from block simulations at this corner.
+
+set params [dict merge [model_params::extract] {ref_noise_v 0 vcmb_noise_v 0}]
+set image [sar_model::compile $env(SIGNOFF_DIR)]
+set ronFile [file join $env(SIGNOFF_DIR) ron.txt]
+sar_model::write_ron $ronFile [dict get $params ron_table]
+set pointsFile [file join $env(SIGNOFF_DIR) model_points.txt]
+set handle [open $pointsFile w]
+set transistorCodes {}
+foreach name $names part $parts {
+    foreach {range target} $part code [converter::codes $name] {
+        puts $handle "[expr {$range eq "A" ? 0 : 1}] [measure::code_centre $target $range]"
+        lappend transistorCodes $code
+    }
+}
+close $handle
+set record [dict get [sar_model::run_all $env(SIGNOFF_DIR) $image [list model_dc_set \
+    [concat [sar_model::plusargs $params $ronFile 0 0 1 1] +mode=dc +vcm=0.8 +points=$pointsFile]]] \
+    model_dc_set]
+set differences {}
+foreach model [dict get $record codes] transistor $transistorCodes {
+    lappend differences [expr {$model - $transistor}]
+}
+if {[llength $differences] != [llength $transistorCodes]} {
+    error "dc_set: the model gave [llength [dict get $record codes]] codes for [llength $transistorCodes] points"
+}
+puts "note: model codes [dict get $record codes]"
+
 puts [format "error_lsb = %.3f" [expr {abs([measure::worst $errors])}]]
+puts [format "model_diff_lsb = %d" [expr {abs([measure::worst $differences])}]]
 puts [format "top_min_v = %.3f" [tcl::mathfunc::min {*}$topMin]]
 puts [format "cpu_s_per_us = %.1f" [expr {$cpu / $simulated}]]
