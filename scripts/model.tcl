@@ -57,6 +57,14 @@ foreach range {A B} {
     dict set runs quiet_$range    [concat [sar_model::plusargs $params $ronFile 3 0 1 $seed] $stimulus]
     dict set runs matched_$range  [concat [sar_model::plusargs $params $ronFile 0 0 1 $seed] $stimulus]
 }
+# Static linearity: a ramp over range A, 8 LSB beyond each end and 8 hits a
+# code, with the mismatch of the full record, no noise, and ideal sampling,
+# since the ramp moves an LSB in 8 us
+set rampSamples 8192
+set span [expr {2.4 * (1.0 + 16.0 / 1024)}]
+dict set runs ramp_A [concat [sar_model::plusargs $params $ronFile 3 0 0 $seed] \
+    [list +mode=ramp +vcm=0.8 +samples=$rampSamples +span=$span +range=0]]
+
 set records [sar_model::run_all $dir $image $runs]
 
 #-------------------------------------------------------------------------------
@@ -90,3 +98,7 @@ foreach range {A B} {
     puts [format "sndr_matched_%s_db = %.2f" $lower [sar_model::sndr_db [dict get $matched codes] $frequency]]
     puts [format "sndr_%s_db = %.2f" $lower [sar_model::sndr_db [dict get $full codes] $frequency]]
 }
+
+set linearity [sar_model::linearity [dict get $records ramp_A codes]]
+puts [format "dnl_max_a_lsb = %.3f" [dict get $linearity dnl_max]]
+puts [format "inl_max_a_lsb = %.3f" [dict get $linearity inl_max]]

@@ -230,3 +230,43 @@ proc sar_model::budget_mv {corner range entry} {
     set value [dict get $budget $column $entry]
     expr {$range eq "B" ? $value * 4.0 / 3.0 : $value}
 }
+
+# DNL and INL in LSB from the code histogram of a ramp that overdrives both
+# ends. The end codes are left out, DNL(k) is the hits of code k over the
+# mean of codes 1 to 1022, less one, and the INL is its running sum with the
+# straight line through its ends taken away.
+proc sar_model::linearity {codes} {
+    set hits [lrepeat 1024 0]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            error "sar_model: '$code' is not a 10-bit code"
+        }
+        lset hits $code [expr {[lindex $hits $code] + 1}]
+    }
+    set inner [lrange $hits 1 1022]
+    set mean [expr {double([tcl::mathop::+ {*}$inner]) / [llength $inner]}]
+    if {$mean < 4} {
+        error "sar_model: [format %.1f $mean] hits a code is too few for a histogram"
+    }
+    set dnl {}
+    set running 0.0
+    set sums {}
+    foreach count $inner {
+        set step [expr {$count / $mean - 1.0}]
+        lappend dnl $step
+        set running [expr {$running + $step}]
+        lappend sums $running
+    }
+    set last [expr {[llength $sums] - 1}]
+    set first [lindex $sums 0]
+    set slope [expr {([lindex $sums end] - $first) / $last}]
+    set inl {}
+    set k 0
+    foreach value $sums {
+        lappend inl [expr {$value - $first - $slope * $k}]
+        incr k
+    }
+    dict create dnl $dnl inl $inl \
+        dnl_max [tcl::mathfunc::max {*}[lmap value $dnl {expr {abs($value)}}]] \
+        inl_max [tcl::mathfunc::max {*}[lmap value $inl {expr {abs($value)}}]]
+}

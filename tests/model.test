@@ -145,4 +145,37 @@ test quantisation-ranges {one LSB over the square root of 12 in each range} -bod
     list [format %.4f [sar_model::quantisation_mv A]] [format %.4f [sar_model::quantisation_mv B]]
 } -result {0.6766 0.9021}
 
+#-------------------------------------------------------------------------------
+# Linearity
+#-------------------------------------------------------------------------------
+
+# eight hits a code, with one code given 12 and another 4
+proc ramp_codes {{wide 300} {narrow 301}} {
+    set codes {}
+    for {set code 0} {$code < 1024} {incr code} {
+        set count [expr {$code == $wide ? 12 : ($code == $narrow ? 4 : 8)}]
+        lappend codes {*}[lrepeat $count $code]
+    }
+    return $codes
+}
+
+test linearity-known {a wide and a narrow code give DNL +0.5 and -0.5} -body {
+    set result [sar_model::linearity [ramp_codes]]
+    list [format %.3f [lindex [dict get $result dnl] 299]] [format %.3f [lindex [dict get $result dnl] 300]] \
+        [format %.3f [dict get $result dnl_max]] [format %.3f [dict get $result inl_max]]
+} -result {0.500 -0.500 0.500 0.500}
+
+test linearity-order {the narrow code first gives the signs swapped} -body {
+    set result [sar_model::linearity [ramp_codes 301 300]]
+    list [format %.3f [lindex [dict get $result dnl] 299]] [format %.3f [lindex [dict get $result dnl] 300]]
+} -result {-0.500 0.500}
+
+test linearity-garbled {a code beyond 10 bits fails} -body {
+    sar_model::linearity [concat [ramp_codes] 1024]
+} -returnCodes error -match glob -result {*not a 10-bit code*}
+
+test linearity-short {a ramp of one hit a code fails} -body {
+    sar_model::linearity [lsort -integer [lrange [ramp_codes] 0 1023]]
+} -returnCodes error -match glob -result {*too few*}
+
 cleanupTests
