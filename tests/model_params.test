@@ -1,0 +1,165 @@
+#-------------------------------------------------------------------------------
+# model_params.test   netlist readers and arithmetic of the model parameters
+#-------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts model_params.tcl]
+set cases [file join $here cases]
+set netlist [model_params::read_file [file join $cases model_params_netlist.spice]]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+#-------------------------------------------------------------------------------
+# Numbers
+#-------------------------------------------------------------------------------
+
+test number-suffixes {scale suffixes and unit letters} -body {
+    lmap text {1.5u 3.6e-15 2meg 25fF 0.12p 4.5E-7 10k} {format %.4g [model_params::number $text]}
+} -result {1.5e-06 3.6e-15 2e+06 2.5e-14 1.2e-13 4.5e-07 1e+04}
+
+test number-garbled {a value that is no number fails} -body {
+    model_params::number 1.5.2u
+} -returnCodes error -match glob -result {*not a number*}
+
+#-------------------------------------------------------------------------------
+# DAC, core and comparator readers
+#-------------------------------------------------------------------------------
+
+test cdac-units {unit count of every group, continuation and spaced lines included} -body {
+    dict get [model_params::read_cdac $netlist] units
+} -result {9 4 8 2 0 1 d 1}
+
+test cdac-size {unit size} -body {
+    set cdac [model_params::read_cdac $netlist]
+    format {%.3g %.3g} [dict get $cdac unit_w] [dict get $cdac unit_l]
+} -result {1.5e-06 1.5e-06}
+
+test cdac-bottom {bottom-plate wire of every group, C elements added in} -body {
+    dict map {group farad} [dict get [model_params::read_cdac $netlist] bottom_par] {format %.3g $farad}
+} -result {9 4e-14 8 2.5e-14 0 1e-15 d 0}
+
+test cdac-top {top-plate wire} -body {
+    format %.3g [dict get [model_params::read_cdac $netlist] top_wire]
+} -result {1.2e-13}
+
+test cdac-missing {a netlist without cdac fails} -body {
+    model_params::read_cdac [model_params::read_file [file join $cases model_params_no_cdac.spice]]
+} -returnCodes error -match glob -result {*no subcircuit cdac*}
+
+test cdac-size-mixed {a unit of another size fails} -body {
+    model_params::read_cdac [model_params::read_file [file join $cases model_params_bad_unit.spice]]
+} -returnCodes error -match glob -result {*not the size of the others*}
+
+test cdac-no-ends {a cdac without .ends fails} -body {
+    model_params::read_cdac ".subckt cdac top b9 vss\nxc9_0 top b9 cap_cmim w=1.5u l=1.5u\n"
+} -returnCodes error -match glob -result {*has no .ends*}
+
+test core-switches {input and reference switches on the P group 9 plate} -body {
+    model_params::read_core $netlist
+} -result {plate bp9 sw_in_16 2 sw_ref_16 2}
+
+test core-units-per-switch {units driven by one sw_in_16} -body {
+    expr {[dict get [model_params::read_cdac $netlist] units 9] / [dict get [model_params::read_core $netlist] sw_in_16]}
+} -result 2
+
+test core-missing {a netlist without sar_core fails} -body {
+    model_params::read_core [model_params::read_file [file join $cases model_params_no_cdac.spice]]
+} -returnCodes error -match glob -result {*no subcircuit sar_core*}
+
+test pair-size {input pair width and length} -body {
+    set pair [model_params::read_pair $netlist]
+    format {%.3g %.3g %s} [dict get $pair w] [dict get $pair l] [dict get $pair model]
+} -result {4e-06 1e-06 sg13_lv_nmos}
+
+test pair-nodes {pair drains and latch nodes} -body {
+    set pair [model_params::read_pair $netlist]
+    list [dict get $pair drain_p] [dict get $pair drain_n] [dict get $pair latch_p] [dict get $pair latch_n]
+} -result {xp xn lp ln}
+
+test pair-cut {the cut copy holds the pair and the tail, and no latch} -body {
+    lassign [model_params::cut_subckt [model_params::read_pair $netlist]] ports text
+    list $ports [regexp -all -line {^x} $text] [string match *xlat* $text]
+} -result {{inp inn clk vss xp xn} 3 0}
+
+test pair-missing {a comparator without its input pair fails} -body {
+    model_params::read_pair [model_params::read_file [file join $cases model_params_no_cdac.spice]]
+} -returnCodes error -match glob -result {*0 devices on comparator input inp*}
+
+#-------------------------------------------------------------------------------
+# Noise and mismatch arithmetic
+#-------------------------------------------------------------------------------
+
+test noise-known {sigma of S_id 1e-22 A2/Hz, gm 1 mS, 1 ns} -body {
+    near [model_params::noise_sigma 1e-22 1e-3 1e-9] 2.2360680e-4 1e-6
+} -result 1
+
+test noise-hand {hand value at 300 K, gamma 2/3, gm 1 mS, 1 ns} -body {
+    near [model_params::hand_sigma 1e-3 1e-9 300.0 [expr {2.0 / 3.0}]] 1.0509612e-4 1e-6
+} -result 1
+
+test noise-negative {a negative density fails} -body {
+    model_params::noise_sigma -1e-22 1e-3 1e-9
+} -returnCodes error -match glob -result {*must be positive*}
+
+test pelgrom-known {two 16 x 0.5 um devices at 3.9 mV um} -body {
+    near [model_params::pelgrom 0.0039 16e-6 0.5e-6] 1.95e-3 1e-6
+} -result 1
+
+test cap-sigma-known {1.5 x 1.5 um unit at 1 % um} -body {
+    near [model_params::cap_sigma 0.01 1.5e-6 1.5e-6] 6.6666667e-3 1e-6
+} -result 1
+
+test kit-delvto {delvto of the pair's model from the mismatch library} -body {
+    model_params::kit_delvto [file join $cases model_params_mismatch.lib] sg13_lv_nmos
+} -result 0.0039
+
+test kit-carea {cap_carea_mm spread from the mismatch library} -body {
+    model_params::kit_carea [file join $cases model_params_mismatch.lib]
+} -result 0.01
+
+test kit-missing {a library without the model's parameter fails} -body {
+    model_params::kit_delvto [file join $cases model_params_mismatch.lib] sg13_hv_nmos
+} -returnCodes error -match glob -result {*no sg13g2_hv_nmos_delvto_mm*}
+
+#-------------------------------------------------------------------------------
+# Simulator output
+#-------------------------------------------------------------------------------
+
+set log [model_params::read_file [file join $cases model_params_log.txt]]
+
+test figure-found {a printed measure} -body {
+    model_params::figure $log t_int
+} -result 3.62293E-10
+
+test figure-missing {a log without the measure fails} -body {
+    model_params::figure $log sid
+} -returnCodes error -match glob -result {*printed no value for sid*}
+
+test figure-empty {a measure printed without a value fails} -body {
+    model_params::figure $log v_mid
+} -returnCodes error -match glob -result {*printed no value for v_mid*}
+
+test figure-nan {a measure printed as nan fails} -body {
+    model_params::figure $log gm
+} -returnCodes error -match glob -result {*printed no value for gm*}
+
+test tail-known {time constant and settling of a known exponential step} -body {
+    set rows {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set time [expr {$k * 10e-12}]
+        lappend rows [list $time [expr {1.2 * (1.0 - exp(-$time / 0.5e-9))}]]
+    }
+    lassign [model_params::tail_fit $rows 1.2 0.0 2.3e-3 2.3e-5 1.2e-4] tau settle
+    list [near $tau 0.5e-9 1e-3] [near $settle [expr {0.5e-9 * log(1.2 / 1.2e-4)}] 1e-3]
+} -result {1 1}
+
+test tail-flat {a tail with too few points fails} -body {
+    model_params::tail_fit {{0 1.2} {1e-9 1.2}} 1.2 0.0 2.3e-3 2.3e-5 1.2e-4
+} -returnCodes error -match glob -result {*points in the fitted tail*}
+
+cleanupTests
