@@ -162,4 +162,41 @@ test tail-flat {a tail with too few points fails} -body {
     model_params::tail_fit {{0 1.2} {1e-9 1.2}} 1.2 0.0 2.3e-3 2.3e-5 1.2e-4
 } -returnCodes error -match glob -result {*points in the fitted tail*}
 
+#-------------------------------------------------------------------------------
+# Runs
+#-------------------------------------------------------------------------------
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+set runs [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_params_runs_[pid]]
+
+proc small_deck {name body} {
+    model_params::write_file [file join $model_params::dir $name.sp] \
+        "* $name\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n$body\n.endc\n.end\n"
+}
+
+test run-follow-up {a follow-up deck runs after the one it waits for} -constraints ngspice -setup {
+    file mkdir $runs
+    set model_params::dir $runs
+    small_deck first {echo "current = $&i(v1)"}
+    proc second_deck {} {
+        small_deck second {echo "voltage = $&v(a)"}
+        return second
+    }
+} -body {
+    set logs [model_params::run first [dict create first second_deck]]
+    list [lsort [dict keys $logs]] [model_params::figure [dict get $logs second] voltage]
+} -cleanup {
+    file delete -force $runs
+} -result {{first second} 1}
+
+test run-error {a run whose log reports an error fails} -constraints ngspice -setup {
+    file mkdir $runs
+    set model_params::dir $runs
+    small_deck broken {echo "current = $&no_such_vector"}
+} -body {
+    model_params::run broken
+} -cleanup {
+    file delete -force $runs
+} -returnCodes error -match glob -result {*ngspice run broken failed*}
+
 cleanupTests
