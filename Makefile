@@ -9,7 +9,7 @@ CORNER         ?= typical
 JOBS           ?= 8
 export TMPDIR  ?= /tmp
 
-.PHONY: all logic conversion check test signoff pending netlists crossings clean
+.PHONY: all logic conversion check test signoff pending netlists crossings flow clean
 
 all: conversion
 
@@ -23,6 +23,10 @@ build/logic/sar_ctrl_syn.spice: logic/sar_ctrl.sv logic/synth.tcl logic/to_spice
 	yosys -q -c logic/synth.tcl > build/logic/synth.log
 
 logic: build/logic/sar_cosim.vvp build/logic/sar_ctrl_syn.spice
+
+# Stock OpenROAD flow of sar_ctrl, timed at the slow and fast Liberty corners
+flow:
+	tclsh scripts/flow.tcl
 
 # Drawn cells, one Magic script per family, GDS in build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
