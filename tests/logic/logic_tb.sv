@@ -130,7 +130,8 @@ module logic_tb;
   // One code either way is allowed. Range A samples on 1025 units (the dummy
   // tracks too) against a DAC of 1024, worth half a code at the range ends,
   // the model's tracking is finite with ideal_track off, and the top-plate
-  // parasitic shrinks the residue at the comparator by about 5 %.
+  // parasitic shrinks the residue at the comparator by about 5 %, which
+  // scales up any comparator offset or noise referred to the input.
   real        drdy_rise = -1.0, data_change = -1.0;
   logic [9:0] drdy_data;
 
@@ -204,22 +205,27 @@ module logic_tb;
     int  centres [16] = '{0, 1, 63, 64, 127, 128, 255, 256, 511, 512, 767, 768,
                           895, 896, 1022, 1023};
     real edges_at [5];
-    int  start = conversions;
+    int  start = conversions, points = 0;
     foreach (centres[k]) begin
       apply(range_b, (centres[k] + 0.5) * lsb - full_scale(range_b) / 2);
       if (k == 0) start = conversions;
+      points++;
     end
 
     // midscale carry, both range ends, and past them where the pins allow
     edges_at = '{0.0, 0.3 * lsb, -0.3 * lsb, -full_scale(range_b) / 2,
                  full_scale(range_b) / 2 - 0.1 * lsb};
-    foreach (edges_at[k]) apply(range_b, edges_at[k]);
+    foreach (edges_at[k]) begin
+      apply(range_b, edges_at[k]);
+      points++;
+    end
     if (!range_b) begin
       apply(range_b, -1.21);
       apply(range_b, 1.21);
+      points += 2;
     end
     wait_drdy("last DC point");
-    check(conversions - start == (range_b ? 21 : 23),
+    check(conversions - start == points,
           $sformatf("%0d conversions in the range %s sweep", conversions - start,
                     range_name(range_b)));
   endtask
