@@ -109,6 +109,25 @@ supply_order: $(OUTSIDE_LOGS)/supply_order_typical.log $(OUTSIDE_LOGS)/supply_or
 	cat $^ > $(OUTSIDE_LOGS)/supply_order.log
 	cat $(OUTSIDE_LOGS)/supply_order.log
 
+# Datasheet plots, outside CI
+# The model and vcm benches run at every corner, and the spectra and linearity
+# are drawn at fast_hot, the corner of the lowest model SNDR.
+PLOT_WORK := build/work/plots
+
+.PHONY: plots
+plots: logic merged
+	mkdir -p $(PLOT_WORK)
+	@for corner in $(CORNERS); do \
+	  for bench in model vcm; do \
+	    signoff sim $(SIGNOFF_CONFIG) $$bench --corner $$corner --out $(PLOT_WORK)/$${bench}_$$corner > $(PLOT_WORK).$${bench}_$$corner.log 2>&1 \
+	      || { cat $(PLOT_WORK).$${bench}_$$corner.log; exit 1; }; \
+	  done; \
+	done
+	python3 scripts/datasheet_plots.py --spectrum fast_hot \
+	  $(foreach corner,$(CORNERS),model:$(corner)=$(PLOT_WORK)/model_$(corner)/spec/model/$(corner) \
+	    vcm:$(corner)=$(PLOT_WORK)/vcm_$(corner)/spec/vcm/$(corner))
+	$(PYTHON_EXE) scripts/layout_png.py build/layout doc/drawn_cells.png
+
 # Checks
 test:
 	tclsh tests/all.tcl

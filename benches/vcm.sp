@@ -99,6 +99,7 @@ let gain_h = db(loop_h)
 let gain_l = db(loop_l)
 let phase_h = 180 + cph(loop_h)*180/pi
 let phase_l = 180 + cph(loop_l)*180/pi
+wrdata vcm_loop.txt gain_h phase_h gain_l phase_l
 let crosses_h = (gain_h[0] gt 0) * (vecmin(gain_h) lt 0)
 let crosses_l = (gain_l[0] gt 0) * (vecmin(gain_l) lt 0)
 if crosses_h * crosses_l
