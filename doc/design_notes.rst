@@ -669,3 +669,99 @@ because the deck asks only that the strip touch the tie grown by 20 um. The
 script takes the wide edges from the outline itself and measures the
 farthest point of N+ from a tie, so it is stricter than the deck on both.
 Every drawn cell passes it.
+
+4. Model, logic bench and flow
+==============================
+
+4.1 The model read inputs one update late at the clock edges
+------------------------------------------------------------
+
+The record bench first updated VINP and VINN on the same 2.5 ns grid as the
+clock edges. Where the sampling edge ran before the input update of the same
+time step, the model integrated the last step with the old input, and the
+held inputs moved by up to 0.53 mV against a run with the edges and updates
+apart. The updates now fall 1 ps ahead of the grid. With that, a 6.25 ns
+update step and the exact solution of each step for an input linear over it
+gave held inputs within 26 uV of a 1.25 ns step over a 1024-sample record,
+so 6.25 ns is kept (Icarus runs of ``model/model_tb.sv`` at typical with
+nominal parameters, run by hand).
+
+4.2 Icarus took 186 s for one 4096-sample record
+------------------------------------------------
+
+The first cut integrated tracking with fixed RK4 steps of 0.5 ns, updated
+the inputs through every clock cycle and summed every group at every event.
+Icarus spends about a microsecond on each statement, so the record took
+186 s. The tracking step is now one exact exponential step for each input
+update, the inputs are only updated while the input switches are closed,
+and the top-plate sums are kept up to date at each switch change, so a
+record takes 13 s with tracking and about 3 s per 1024 samples with ideal
+sampling (same runs as 4.1).
+
+4.3 Code differences overstate mismatch
+---------------------------------------
+
+The mismatch term was first the rms code difference between records with
+and without mismatch, which read 1.15 mV at three times the unit sigma. A
+threshold that moves by a fraction of an LSB changes codes by a whole one,
+so that measure grows with the square root of the error. The bench now
+takes the error power that mismatch adds to what a sine fit leaves, and
+reads 0.52 mV at typical (``signoff sim signoff/sar_adc.toml model --corner
+typical``).
+
+4.4 The DAC has 1024 units, not 1025
+------------------------------------
+
+The model first assumed 1025 units a side, as the plan's gain-ratio finding
+does. cdac.spice holds 512 down to 1 and one dummy, 1024 in all, so range B
+samples on 768 of 1024 and the netlist's gain ratio is 0.75. The model takes
+the counts from the netlist.
+
+4.5 The comparator pair fault does not reach the SNDR row
+---------------------------------------------------------
+
+A comparator input pair drawn with the tail device's line (1 um, one
+finger, instead of 16 um in eight) raises the model's comparator noise from
+0.23 to 0.68 mV at typical and 0.85 mV at fast_hot, referred to the input
+in range A. The model SNDR then falls from 59.0 to 57.4 dB at typical and
+56.6 dB at fast_hot, still above 56 dB. A pair at the kit's minimum size
+reads less noise than that, because the smaller drain capacitance shortens
+the integration less than it lowers gm. A 16 times narrower VREFP device in
+sw_ref_16 stretches the DAC settling to 31 ns but leaves a residue of
+0.19 mV at the decision, half a clock after the update, and the SNDR does
+not move. The comparator noise is therefore held to its entry of the noise
+budget, 0.60 mV in range A, by an own row (``comparator_noise_budget``),
+and the planted fault ``comparator_pair_small`` fails that row. Each figure
+is from ``signoff sim signoff/sar_adc.toml model`` at the corner named, on
+a patched copy.
+
+4.6 KLU refuses .noise
+----------------------
+
+ngspice 45 stops a noise analysis under the header's ``klu`` option. The
+comparator noise deck adds ``.option sparse`` after the header, and the
+model bench fails unless its log shows the sparse solver and the estimate
+lies within a factor of 2 of the hand value (4kT gamma gm with gamma 2/3).
+The ratio was 1.13 to 1.14 at the three corners.
+
+4.7 The model follows the core's N array, not dac_n
+---------------------------------------------------
+
+sar_core takes only the P code and swaps the reference gates of the N
+array, so the model does the same and ignores sar_ctrl's dac_n. In
+power-down the N array therefore sits at VREFP, as in the transistor core.
+The model also holds VCMB after the bias is turned off. The logic bench
+checks the top plates during entry with positive inputs only, where the P
+side is the one that falls.
+
+4.8 pd went untimed in the flow
+-------------------------------
+
+A ``set_max_delay`` from ``pd`` with no input delay left the synchroniser's
+first stage unconstrained, because OpenSTA gives such an input no arrival.
+The constraint file gives ``pd`` an input delay of 0 and the bound ignores
+clock latency. The output budget of 1 ns counts from the mean register
+clock arrival, as the port budgets of the flow do. Counted from the CLK pin
+the tree latency of about 0.58 ns at the slow corner would take the worst
+setup slack of 0.32 ns below zero, so the 1 ns of the trial timing budget
+holds for the registers and not for the pin.

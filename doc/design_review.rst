@@ -35,8 +35,10 @@ work that will build it.
      - .noise on a copy with the latch cut and the input pair at its
        mid-integration drain voltage, sigma from S_id, gm and the integration
        time.
-     - Not built yet: the ``model`` bench's comparator-noise step comes with
-       the real-number model.
+     - ``model`` bench, every corner in CI: ``cmp_sigma_v`` beside the hand
+       value ``cmp_sigma_hand_v`` (the run fails beyond a factor of 2), and
+       own row ``comparator_noise_budget``; tcltests of the formula in
+       tests/model_params.test.
    * - DR-3
      - Power-down after a full-scale code moves every bottom plate to VREFN
        with sw_top open, and a top plate falls to about -0.5 V.
@@ -45,8 +47,9 @@ work that will build it.
        bottom plates, then opens sw_top and cuts the bias.
      - ``powerdown`` bench, ``top_min_v`` at every corner in CI (own row
        ``powerdown_top_plate``), entered in the trials and at count 15; the
-       logic-bench check of the entry order is not built yet (comes with
-       the model's self-checking bench).
+       ``logic`` bench checks the entry order around the model (row
+       ``logic_bench``), and the planted fault ``entry_no_first_step`` fails
+       it.
    * - DR-4
      - With both dummies on VREFN, the centres of codes 256, 512, 768 and 1023
        fall exactly on decision thresholds.
@@ -94,8 +97,9 @@ work that will build it.
      - sw_in is sized for flat Ron over 0 V to 1.6 V at slow_cold with VDDH
        at 3.0 V.
      - ``sw_in_ron`` bench at the three corners (CI) and the table in
-       "Input switch on-resistance", section 1. The model bench at slow_cold is not
-       built yet.
+       "Input switch on-resistance", section 1. The ``model`` bench takes
+       sw_in_16's resistance against input from a block sweep at each corner
+       and prints ``tracking_a_mv`` and ``tracking_b_mv`` (CI).
    * - DR-10
      - The whole-converter decks are too slow for CI at the planned device
        count.
@@ -167,7 +171,9 @@ part is not built.
      - The model will draw capacitor weights at the budgeted 3 sigma with a
        fixed seed, add kT/C, VCMB and reference noise, and print each term
        beside its budget.
-     - Not built yet: a rule of the model's pending rows.
+     - ``model`` bench (CI, every corner): units drawn at three times the
+       unit sigma with seed 1, each term printed beside its budget entry, and
+       the SNDR rows ``sndr_range_a`` and ``sndr_range_b``.
    * - R2-5
      - A host that stops CLK when it raises PD leaves the entry sequence
        stalled with the bias on.

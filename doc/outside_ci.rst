@@ -30,6 +30,10 @@ capacitance-only extraction.
    * - ``make supply_order``
      - ``sweeps/outside_ci.toml``
      - both supply orders with the inputs at 1.6 V
+   * - ``make plots``
+     - ``signoff/sar_adc.toml``
+     - the ``model`` and ``vcm`` benches at every corner, for the plots of
+       the datasheet
 
 2. Crossings
 ============
@@ -343,3 +347,17 @@ first order the VREFP gates stayed at or below 0.5 mV while VDDA rose and
 the upper bound peaked, so that current did not pass through a pair of
 reference switches. Where it went was not traced. The previous record of
 this run, before the thin-oxide and finger changes, gave 35.7 and 26.0 uA.
+
+5. Logic fault on the transistors
+=================================
+
+The planted logic fault ``entry_no_first_step`` drops the first power-down
+entry step, so the bottom plates move to the references while sw_top is
+still open. CI catches it with the ``logic`` bench. It was also run once on
+the transistors, as a patched copy of the project with the logic rebuilt,
+with ``signoff sim signoff/sar_adc.toml powerdown --corner typical``. The
+lowest top plate during entry fell to -0.506 V, in the trials and at count
+15 alike, against -0.149 V without the fault and the -0.3 V of the row
+``powerdown_top_plate``, and the power-down current read 0.1028 uA. That
+run is not repeated in CI, because a fault entry on the ``powerdown`` bench
+would rerun it at every corner.

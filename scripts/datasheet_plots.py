@@ -129,6 +129,7 @@ for corner in CORNERS:
     frequency = table[:, 0]
     axes[0].semilogx(frequency, table[:, 1], linewidth=0.8, label=corner)
     axes[1].semilogx(frequency, table[:, 3], linewidth=0.8, label=corner)
+axes[0].set_title("VCM buffer loop with the heavy load", fontsize=9)
 axes[0].set_ylabel("Loop gain (dB)")
 axes[0].axhline(0, color="black", linewidth=0.5)
 axes[1].set_ylabel("Phase plus 180 (deg)")
