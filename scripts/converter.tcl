@@ -2,6 +2,8 @@
 # converter.tcl   whole-converter runs split over parallel ngspice jobs
 #-------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] spiceinit.tcl]
+
 namespace eval converter {
     variable root    [pwd]
     variable dir     ""
@@ -30,11 +32,7 @@ proc converter::setup {} {
     variable dir
     global env
     set dir $env(SIGNOFF_DIR)
-    set osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
-    write_file [file join $dir .spiceinit] [join [list \
-        "set num_threads=1" "set ng_nomodcheck" \
-        "osdi $osdi/psp103.osdi" "osdi $osdi/psp103_nqs.osdi" \
-        "osdi $osdi/r3_cmc.osdi" "osdi $osdi/mosvar.osdi" ""] \n]
+    write_spiceinit $dir
     set delta 0
     if {[info exists env(SIGNOFF_VDDD_DELTA)]} {
         set delta $env(SIGNOFF_VDDD_DELTA)

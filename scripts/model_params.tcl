@@ -3,6 +3,8 @@
 # model_params.tcl   block parameters of the real-number model
 #-------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] spiceinit.tcl]
+
 namespace eval model_params {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
     variable dir    ""
@@ -478,11 +480,7 @@ proc model_params::setup {} {
     variable dir
     global env
     set dir $env(SIGNOFF_DIR)
-    set osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
-    write_file [file join $dir .spiceinit] [join [list \
-        "set num_threads=1" "set ng_nomodcheck" \
-        "osdi $osdi/psp103.osdi" "osdi $osdi/psp103_nqs.osdi" \
-        "osdi $osdi/r3_cmc.osdi" "osdi $osdi/mosvar.osdi" ""] \n]
+    write_spiceinit $dir
 }
 
 proc model_params::deck {name title lines} {

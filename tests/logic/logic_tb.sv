@@ -66,18 +66,19 @@ module logic_tb;
     return code >= ideal - 1 && code <= ideal + 1;
   endfunction
 
+  // bias, DAC, switches and comparator clock all idle
+  function automatic bit idle();
+    return bias_en === 1'b0 && dac_p === 10'd0 && dac_n === 10'd0 && trk_hi === 1'b0
+           && trk_lo === 1'b0 && cm_lo === 1'b0 && dum_n === 1'b0 && boost === 1'b0
+           && cmp_clk === 1'b0 && drdy === 1'b0;
+  endfunction
+
   function automatic bit parked();
-    return sample_n === 1'b1 && drv_off === 1'b1 && bias_en === 1'b0
-           && dac_p === 10'd0 && dac_n === 10'd0 && trk_hi === 1'b0 && trk_lo === 1'b0
-           && cm_lo === 1'b0 && dum_n === 1'b0 && boost === 1'b0 && cmp_clk === 1'b0
-           && drdy === 1'b0;
+    return sample_n === 1'b1 && drv_off === 1'b1 && idle();
   endfunction
 
   function automatic bit in_reset();
-    return sample_n === 1'b0 && drv_off === 1'b0 && bias_en === 1'b0
-           && dac_p === 10'd0 && dac_n === 10'd0 && trk_hi === 1'b0 && trk_lo === 1'b0
-           && cm_lo === 1'b0 && dum_n === 1'b0 && boost === 1'b0 && cmp_clk === 1'b0
-           && data === 10'd0 && drdy === 1'b0;
+    return sample_n === 1'b0 && drv_off === 1'b0 && data === 10'd0 && idle();
   endfunction
 
   //----------------------------------------------------------------------------
