@@ -25,8 +25,9 @@ foreach corner $splits {
     }
 }
 
-# powerdown starts two ngspice runs of its own, so it runs last and alone
-set last {powerdown fast_hot_vddd_low}
+# powerdown and model start ngspice runs of their own (two and three), so they
+# run last and one at a time
+set last {powerdown fast_hot_vddd_low model slow_hot}
 
 # One signoff sim
 # Its log sits beside the run folder because signoff empties that folder.
@@ -74,9 +75,11 @@ foreach {bench corner} $queue {
     start $bench $corner
 }
 drain 0
-lappend order {*}$last
-start {*}$last
-drain 0
+foreach {bench corner} $last {
+    lappend order $bench $corner
+    start $bench $corner
+    drain 0
+}
 
 # Summary
 # signoff sim exits 1 when a row is missed and also when a run gives no
