@@ -13,9 +13,9 @@ source layout/draw.tcl
 # Sizes from spice/sw_in.spice
 #   cell        nmos w  nmos l  pmos w  pmos l  ng
 set sizes {
-    sw_in_1     0.7     0.45    0.6     0.4     1
-    sw_in_4     2.4     0.45    2.4     0.4     2
-    sw_in_16    9.6     0.45    9.6     0.4     8
+    sw_in_1     1.15    0.45    1.0     0.4     1
+    sw_in_4     3.9     0.45    3.9     0.4     2
+    sw_in_16    15.6    0.45    15.6    0.4     12
 }
 
 foreach {cell wn ln wp lp ng} $sizes {
