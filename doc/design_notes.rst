@@ -337,15 +337,45 @@ and the driver-supply header within 1.4 V.
 2.10 sw_in on-resistance at 85 C with VDDH at 3.0 V
 ---------------------------------------------------
 
-The crossing runs (section 3 of "sar_adc runs outside CI") gave sw_in_16
-623 ohm at 1.6 V with ss devices at 85 C, 1.08 V and VDDH at 3.0 V, and
-424 ohm with ff devices at the same supplies, against the 400 ohm of the
-drawn row at the CI corners. The nmos has 1.4 V of gate drive at 1.6 V of
-input with hot mobility, and the back-biased pmos barely conducts. The
-estimated lag distortion of a full-scale Nyquist input is 0.127 LSB against
-0.1 LSB. Widening both devices about 1.6 times would load phase_drive,
-whose delay has 0.19 ns of margin at that crossing. It is not mended and is
-listed as ``crossing_sw_in_ron``.
+The crossing runs (section 2 of "sar_adc runs outside CI") gave sw_in_16
+623 ohm at 1.6 V with ss devices at 85 C, 1.08 V and VDDH at 3.0 V, against
+the 400 ohm of the drawn row at the CI corners. The nmos has 1.4 V of gate
+drive at 1.6 V of input with hot mobility, and reads 840 ohm alone, while
+the back-biased pmos adds only 2421 ohm in parallel. The model bench at that
+crossing (``signoff sim sweeps/crossings.toml model --corner slow_hot``)
+put the cost at a tracking term of 0.036 mV in range A and 0.079 mV in
+range B, with the SNDR at 58.92 and 59.03 dB, because the differential
+input cancels most of the curve. Three changes were tried, each at slow_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Change
+     - sw_in_16 at 1.6 V, and the drive
+     - Kept
+   * - nmos and pmos 1.625 times wider in all three cells, and the four
+       phase_drive inverters on the pmos lines scaled with their load
+     - 382 ohm (extracted); switch_drive delay 5.69 ns, non-overlap
+       2.91 ns
+     - yes
+   * - nmos alone wider (17.6 um in sw_in_16), pmos and phase_drive as
+       before
+     - 373 ohm (schematic); non-overlap at fast_hot 0.016 ns below the
+       first change
+     - no, the pmos helps the top of the range at the other corners
+   * - bootstrapped nmos gate for the sw_in_16 line, 9 sg13_hv MOS and a
+       1 pF MIM a side
+     - 250 ohm and a spread of 37 ohm over 0 V to 1.6 V (schematic)
+     - no, about 1350 um2 of MIM, gates 4.2 V above substrate, and 0.4 ns
+       more turn-on delay against 0.29 ns of margin
+
+The widened cells are drawn (``layout/sw_in.tcl``) and pass the kit's DRC
+and LVS. The cost is 0.26 ns of non-overlap, which the heavier gates take
+from the gap between tracking off and reference on: fast_hot keeps 1.25 ns
+against the 1 ns row. These figures are from ``signoff sim
+sweeps/crossings.toml sw_in_ron`` and ``switch_drive`` at slow_hot and
+``signoff sim signoff/sar_adc.toml switch_drive`` at the CI corners.
 
 2.11 Thin-oxide overshoot in bbm and phase_drive
 ------------------------------------------------

@@ -4,6 +4,8 @@
 
 The input switch is a transmission gate of hv devices with its pmos well on VDDH. Its gates are driven to VDDH and 0 V by ls_hv. The nmos sets the resistance over most of the range, and the pmos starts to help only above about 1.3 V because of its back bias, so the resistance rises towards the top of the input range and is highest at slow_cold.
 
+The switch has since been widened 1.625 times for the crossing at 85 C with VDDH at 3.0 V (design notes, section 2.10), so the table below is a record of the first sizes. The present curves at the three corners are those of the datasheet, section 4.5, from the extracted cell.
+
 The following table gives the on-resistance of one sw_in_16 (256 unit capacitors) at a 1 mV drop. The values are from the schematic, simulated with `signoff sim signoff/sar_adc.toml sw_in_ron --corner CORNER` (bench benches/sw_in_ron.sp) at each of the three corners. The sw_in_1 cell of that run, with 0.6 um of nmos, lay within 6 % of these values at every point scaled by 1/16. The table is that of the schematic before the cells were drawn and before sw_in_1 was widened to 0.7 um; the extracted figures at 1.6 V are the rows of the drawn configuration, given in the README.
 
 | Input (V) | typical (ohm) | slow_cold (ohm) | fast_hot (ohm) |
