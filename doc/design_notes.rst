@@ -331,8 +331,58 @@ stands open in the pending list as ``hv_ratings``:
 The switches and level shifters use the minimum lengths of 0.45 um (nmos)
 and 0.4 um (pmos), below the lengths at which the ratings are stated, for
 their on-resistance and gate load. Only supply_guard's guard drivers are
-drawn at 0.6 um and 0.5 um. The VGS of the sw_in pmos stays within 1.6 V,
-and the driver-supply header within 1.4 V.
+drawn at 0.6 um and 0.5 um. The driver-supply header stays within 1.4 V.
+The sw_in pmos sees the full VDDH from gate to source when it is off with
+its input at 0 V.
+
+The bench ``hv_stress`` (``signoff sim sweeps/hv_ratings.toml hv_stress
+--corner fast_hot``, extracted cells) prints the largest voltage from gate
+to source or drain of every sg13_hv device in each block. At fast_hot it
+read 3.87 V in phase_drive, 3.86 V in ls_hv, 3.73 to 3.79 V in sw_in,
+3.62 V in sw_ref_16 and supply_guard, 3.00 V in sw_top and 2.84 V in sw_cm,
+the edges kicking the gates past VDDH. The bench ``sw_gate_level`` gives
+the gate level each switch needs (``signoff sim sweeps/hv_ratings.toml
+sw_gate_level --schematic``). For sw_in_16 at 400 ohm and 1.6 V of input it
+is 2.984 V at slow_cold with VDDH at 3.0 V, 3.062 V at typical and 3.120 V
+at fast_hot, while the rating allows 3.3 V. A switch gate must therefore sit
+within 16 mV of VDDH at 3.0 V and at least 0.3 V below it at 3.6 V. No level
+taken from VDDH by a threshold drop, or from ground by a threshold stack,
+fits that window, because such levels spread by about a threshold over the
+corners and the drop is largest at slow_cold. Only a regulated rail
+referenced to VREFP, min(VDDH, about 3.2 V) within 90 mV, kept on in
+power-down, with cascoded split-level ls_hv and phase_drive output stages
+so that no device sees the whole rail, would meet the rating. That is a new
+block and a new level shifter with its layout. Three changes were tried on
+the schematic, each then reverted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Change
+     - Figures
+     - Result
+   * - every sg13_hv device of the switches, ls_hv and phase_drive at
+       0.6 um (nmos) and 0.5 um (pmos), sw_in 1.15 times wider again
+     - slow_cold: sw_in_16 372 ohm, ls_hv delay 1.65 ns, switch_drive
+       4.98 ns and non-overlap 2.28 ns; fast_hot: non-overlap 1.27 ns; the
+       largest voltage stays 3.87 V
+     - the length condition is reachable at about twice the sw_in gate
+       area, the voltage is not touched
+   * - the ls_hv output and the phase_drive inverters fed through a
+       diode-connected pmos, one threshold below VDDH
+     - fast_hot: gates at 3.18 V to 3.29 V, 3.34 V in hold; slow_cold: gates
+       at 2.31 V to 2.39 V, sw_in_16 about 2200 ohm
+     - fails the 400 ohm row by five times at slow_cold
+   * - the ls_hv and phase_drive output rails fed through 30 kohm and
+       clamped by four diode-connected nmos to ground
+     - fast_hot: clamped at 3.41 V to 3.54 V and 18 uA from VDDH in
+       power-down for 8 clamps; slow_cold: gates droop to 2.85 V
+     - fails the rating, the power-down current and the slow_cold level
+
+The best figure is a switch gate at 3.29 V at fast_hot (second change),
+which loses the on-resistance row at slow_cold. The item stands open as
+``hv_ratings`` with the largest gate voltage of 3.87 V.
 
 2.10 sw_in on-resistance at 85 C with VDDH at 3.0 V
 ---------------------------------------------------
