@@ -109,6 +109,21 @@ supply_order: $(OUTSIDE_LOGS)/supply_order_typical.log $(OUTSIDE_LOGS)/supply_or
 	cat $^ > $(OUTSIDE_LOGS)/supply_order.log
 	cat $(OUTSIDE_LOGS)/supply_order.log
 
+# Gate stress of the sg13_hv devices at every corner, and the switch gate
+# level that the on-resistance rows need, outside CI
+HV_CONFIG := sweeps/hv_ratings.toml
+
+.PHONY: hv_ratings
+hv_ratings: logic merged
+	mkdir -p $(OUTSIDE_LOGS)
+	@for corner in $(CORNERS); do \
+	  signoff sim $(HV_CONFIG) hv_stress --corner $$corner --out build/work/hv_stress_$$corner \
+	    > $(OUTSIDE_LOGS)/hv_stress_$$corner.log 2>&1 || { cat $(OUTSIDE_LOGS)/hv_stress_$$corner.log; exit 1; }; \
+	  signoff sim $(HV_CONFIG) sw_gate_level --corner $$corner --schematic --out build/work/sw_gate_level_$$corner \
+	    > $(OUTSIDE_LOGS)/sw_gate_level_$$corner.log 2>&1 || { cat $(OUTSIDE_LOGS)/sw_gate_level_$$corner.log; exit 1; }; \
+	done
+	cat $(CORNERS:%=$(OUTSIDE_LOGS)/hv_stress_%.log) $(CORNERS:%=$(OUTSIDE_LOGS)/sw_gate_level_%.log)
+
 # Datasheet plots, outside CI
 # The model and vcm benches run at every corner, and the spectra and linearity
 # are drawn at fast_hot, the corner of the lowest model SNDR.

@@ -30,6 +30,10 @@ capacitance-only extraction.
    * - ``make supply_order``
      - ``sweeps/outside_ci.toml``
      - both supply orders with the inputs at 1.6 V
+   * - ``make hv_ratings``
+     - ``sweeps/hv_ratings.toml``
+     - the largest gate voltage of every sg13_hv device, and the switch gate
+       level that the on-resistance rows need (design notes, section 2.9)
    * - ``make plots``
      - ``signoff/sar_adc.toml``
      - the ``model`` and ``vcm`` benches at every corner, for the plots of
