@@ -110,10 +110,10 @@ The crossing corners follow. Each carries VDDH as a parameter, and
      - bcs
 
 The following table gives the figures that the rows judge, from one run of
-``make crossings`` on commit 0577340 (29 runs on two cores). Every row was
-met. With the delay
-pmos at 1.6 um, a run before it gave a driver delay of 6.22 ns at slow_hot,
-which missed the row (design notes, section 2.11).
+``make crossings`` on commit 14bb1d7, after sw_in was widened (30 runs on
+two cores). Every row was met. With the delay pmos at 1.6 um, an earlier
+run gave a driver delay of 6.22 ns at slow_hot, which missed the row
+(design notes, section 2.11).
 
 .. list-table::
    :header-rows: 1
@@ -139,15 +139,15 @@ which missed the row (design notes, section 2.11).
      - 0.153
      - 0.199
    * - switch_drive, delay (at most 6 ns)
-     - 5.708
-     - 3.853
-     - 3.213
-     - 4.294
+     - 5.692
+     - 3.861
+     - 3.212
+     - 4.273
    * - switch_drive, non-overlap (at least 1 ns)
-     - 3.209
-     - 2.114
-     - 1.627
-     - 2.238
+     - 2.911
+     - 1.844
+     - 1.361
+     - 2.136
    * - supply_guard, hold and off (1)
      - 1, 1
      - 1, 1
@@ -165,35 +165,36 @@ The supply pairings of ``switch_drive`` and ``supply_guard`` follow.
      - Hold, off
      - Guard current from VDDH (nA)
    * - slow_cold, 1.08 V and 3.6 V
-     - 4.412
-     - 2.266
+     - 4.380
+     - 2.150
      - 1, 1
      - 23.8
    * - slow_cold, 1.32 V and 3.0 V
-     - 3.416
-     - 1.699
+     - 3.413
+     - 1.463
      - 1, 1
      - 0.145
    * - fast_hot, 1.08 V and 3.6 V
-     - 3.588
-     - 1.904
+     - 3.586
+     - 1.639
      - 1, 1
      - 45.7
    * - fast_hot, 1.32 V and 3.0 V
-     - 3.299
-     - 1.721
+     - 3.330
+     - 1.452
      - 1, 1
      - 6.54
 
-``powerdown`` at fast_hot_vddd_low gave 0.0918 uA on the analog and
-reference rails and VDDH (1 uA row) and a lowest top plate of -0.103 V, with
+``powerdown`` at fast_hot_vddd_low gave 0.0921 uA on the analog and
+reference rails and VDDH (1 uA row) and a lowest top plate of -0.101 V, with
 VDDA at 52.1 nA and VDDD at 121.4 nA. In an earlier run at fast_hot with
 VDDD equal to VDDA only the VDDD current differed (140.1 nA against
 129.5 nA), so the 50 mV split leaves no VDDA gate half on.
 
 ``sw_in_ron`` has no row of its own. Its largest on-resistance of sw_in_16
-at 1.6 V, against the 400 ohm of the drawn row ``sw_in_16_ron`` at the CI
-corners, is missed at two crossings.
+at 1.6 V is held against the 400 ohm of the drawn row ``sw_in_16_ron`` at
+the CI corners. Before the widening of design notes, section 2.10, it read
+623 ohm at slow_hot and 424 ohm at fast_hot_low, both missed.
 
 .. list-table::
    :header-rows: 1
@@ -202,20 +203,22 @@ corners, is missed at two crossings.
      - sw_in_16 at 1.6 V (ohm)
      - sw_in_1 over 16 at 1.6 V (ohm)
    * - slow_hot
-     - 623 (missed)
-     - 568 (missed)
+     - 382
+     - 338
    * - fast_hot_low
-     - 424 (missed)
-     - 383
+     - 260
+     - 230
    * - fast_hot_wcs
-     - 274
-     - 244
+     - 168
+     - 146
    * - slow_cold_bcs
-     - 386
-     - 354
+     - 236
+     - 207
 
-The miss at 85 C with VDDH at 3.0 V is described in the design notes,
-section 2.10, and is listed as ``crossing_sw_in_ron``.
+The ``model`` bench at slow_hot, where sw_in is weakest, gave an SNDR of
+59.01 dB in range A and 59.00 dB in range B with a tracking term of
+0.022 mV in range A, so the crossing costs the model nothing that the CI
+corners do not show.
 
 3. Overrange
 ============
