@@ -87,7 +87,7 @@ define outside_run
 	cp build/work/$(3)/spec/$(1)/*/command.log $(OUTSIDE_LOGS)/$(3).log
 endef
 
-.PHONY: overrange supply_order rerun
+.PHONY: overrange overrange_levels supply_order rerun
 rerun:
 
 $(OUTSIDE_LOGS)/overrange_%.log: rerun | logic merged
@@ -101,6 +101,13 @@ $(OUTSIDE_LOGS)/overrange_limit_a.log $(OUTSIDE_LOGS)/overrange_limit_b.log: \
 overrange: $(OUTSIDE_LOGS)/overrange_limit_a.log $(OUTSIDE_LOGS)/overrange_limit_b.log
 	cat $(CORNERS:%=$(OUTSIDE_LOGS)/overrange_%.log) $^ > $(OUTSIDE_LOGS)/overrange.log
 	cat $(OUTSIDE_LOGS)/overrange.log
+
+# Single overload levels on each input at fast_hot, the corner of the bisection
+OVERRANGE_LEVELS ?= A=1.75 B=2.1
+
+overrange_levels: | logic merged
+	$(call outside_run,overrange,fast_hot,overrange_levels,-D limit_ranges="$(OVERRANGE_LEVELS)")
+	cat $(OUTSIDE_LOGS)/overrange_levels.log
 
 $(OUTSIDE_LOGS)/supply_order_%.log: rerun | logic merged
 	$(call outside_run,supply_order,$*,supply_order_$*)

@@ -249,6 +249,71 @@ if {[llength $ranges] == 0} {
 }
 
 #-------------------------------------------------------------------------------
+# Single overload levels
+#-------------------------------------------------------------------------------
+# An argument RANGE=VOLTS runs that overload once on VINP and once on VINN,
+# the other input at the common mode, and judges each run as a bisection
+# step is judged.
+
+set levels [lsearch -all -inline $ranges *=*]
+if {[llength $levels]} {
+    set names {}
+    set trials {}
+    foreach level $levels {
+        lassign [split $level =] range volts
+        if {$range ni {A B} || ![string is double -strict $volts]} {
+            error "overrange: level '$level' is not RANGE=VOLTS"
+        }
+        foreach side {p n} {
+            set name level_[string tolower $range]_$side
+            lappend names $name
+            dict set trials $name [list $range $side $volts]
+            if {$side eq "p"} {
+                write_deck $name "overrange level: range $range, VINP $volts V, VINN $common V" $range $volts $common
+            } else {
+                write_deck $name "overrange level: range $range, VINP $common V, VINN $volts V" $range $common $volts
+            }
+        }
+    }
+    set results [run_decks $names]
+
+    puts ""
+    puts "single overload levels at $env(SIGNOFF_CORNER)"
+    puts [format "%-5s %-4s %6s %5s %5s %5s %7s %-7s  %s" \
+        range side volts code next error top_lo verdict "largest, comparator and vcm_buffer"]
+    set passed 1
+    foreach name $names {
+        lassign [dict get $trials $name] range side volts
+        set result [dict get $results $name]
+        set verdict [expr {[passes $result $range] ? "pass" : "fail"}]
+        if {$verdict eq "fail"} {
+            set passed 0
+        }
+        puts [format "%-5s %-4s %6.3f %5d %5d %5d %7.3f %-7s  %s" \
+            $range $side $volts [dict get $result code] [dict get $result next] \
+            [expr {[dict get $result next] - [dict get $nextCode $range]}] \
+            [dict get $result top_min] $verdict [device_text [dict get $result judged]]]
+    }
+
+    puts ""
+    foreach name $names {
+        lassign [dict get $trials $name] range side volts
+        set result [dict get $results $name]
+        puts [format "%s_v = %.4f" $name $volts]
+        puts [format "%s_next_code = %d" $name [dict get $result next]]
+        puts [format "%s_next_ideal = %d" $name [dict get $nextCode $range]]
+        puts [format "%s_top_min_v = %.4f" $name [dict get $result top_min]]
+        puts [format "%s_lv_judged_v = %.4f" $name [lindex [dict get $result judged] 2]]
+        dict for {block entry} [dict get $result blocks] {
+            puts [format "%s_lv_%s_v = %.4f" $name $block [lindex $entry 2]]
+        }
+    }
+    puts "levels_pass = $passed"
+    puts [format "cpu_s_per_us = %.1f" [cpu_rate $results]]
+    exit 0
+}
+
+#-------------------------------------------------------------------------------
 # Overload limit
 #-------------------------------------------------------------------------------
 # The overload on VINP and the one on VINN are bisected side by side, one
