@@ -20,10 +20,15 @@ xlatpp lp   ln   vdda vdda sg13_lv_pmos w=2u    l=0.13u ng=2  ad=0.68p  as=0.68p
 xlatpn ln   lp   vdda vdda sg13_lv_pmos w=2u    l=0.13u ng=2  ad=0.68p  as=0.68p  pd=2.68u  ps=2.68u
 
 * precharge
+* The pair drains are not precharged to VDDA. They reset through the latch
+* nmos to about a threshold below VDDA, so a top plate that an overload
+* drives below ground keeps the input pair within 1.6 V of thin oxide. The
+* latch node that lost the last decision was already high, so its side
+* starts to reset first. xeqx shorts the drains through the reset to remove
+* that memory.
 xprelp lp   clk  vdda vdda sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; resets within a few ns
 xpreln ln   clk  vdda vdda sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-xprexp xp   clk  vdda vdda sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; clears the pair drains, no memory between decisions
-xprexn xn   clk  vdda vdda sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xeqx   xp   clk  xn   vdda sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; same size as the precharge it replaces
 
 * output buffers
 * The SR latch gates load lp and ln differently depending on the held state,
