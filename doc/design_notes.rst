@@ -489,6 +489,53 @@ tracking (about 1 LSB at 130 ns), which the whole-converter benches
 simulate with the buffer itself. The bench steps at 40 ps, which against
 20 ps moved no figure by more than 6 ps or 1 mV and halved its CPU time.
 
+2.12 Overload limit below the plan's
+------------------------------------
+
+The overload limit was 1.66 V in range A and 1.97 V in range B against the
+1.75 V and 2.1 V of the plan ("sar_adc runs outside CI", section 3). Every
+failing step failed on the comparator's input pair: the first trial drives
+the overloaded side's top plate to about -0.36 V while the pair's drain is
+precharged to VDDA, 1.32 V at fast_hot, which is 1.68 V across thin oxide.
+Each change below was judged by ``signoff sim -D limit_ranges="A=1.75
+B=2.1" sweeps/outside_ci.toml overrange --corner fast_hot`` and the
+comparator bench at the three CI corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Change
+     - Figures
+     - Kept
+   * - a diode-connected sg13_hv nmos, 20 um by 0.45 um, from each top plate
+       to VSS (schematic core)
+     - lowest top plate -0.352 V against -0.358 V, pair still at 1.64 V to
+       1.68 V, and the overload codes moved by 8 to 10
+     - no, a clamp at -0.28 V would also take charge from normal conversions
+       near full scale, whose plates reach -0.2 V to -0.29 V
+   * - sg13_hv input pair of the same size
+     - overrange passes (1.49 V, on the SR latch); decision 5.82 ns at
+       typical and no decision at slow_cold
+     - no, the thick-oxide threshold leaves no overdrive at 0.6 V
+   * - the pair-drain precharge devices removed, the drains reset through
+       the latch nmos to about a threshold below VDDA
+     - overrange passes, pair at 1.47 V; the DC set read 255 for 256 in both
+       ranges at typical and slow_cold, from the memory of the last decision
+     - no
+   * - as the last, with a pmos of the removed size that shorts the two
+       drains while the clock is low
+     - overrange passes, pair at 1.45 V to 1.47 V; decision 0.743, 1.288 and
+       0.597 ns; DC set exact at every corner
+     - yes
+
+The drains now start each decision about a threshold below VDDA, which
+shortens the integration by about a tenth, so the comparator decides
+faster and its noise rises a little (model bench, CI). The limit itself was
+not bisected again. Scaling the top-plate swing of the four level runs puts
+it near 1.9 V in range A and 2.3 V in range B, beyond which the top plate
+falls towards the sw_top junction and the code folds back into the range.
+
 3. Simulation time
 ==================
 

@@ -27,6 +27,10 @@ capacitance-only extraction.
      - ``sweeps/outside_ci.toml``
      - one input at 0 V, at VDDH and at the pin limits, in both ranges at
        every corner, and a bisection of the overload limit
+   * - ``make overrange_levels``
+     - ``sweeps/outside_ci.toml``
+     - each input at one overload level a range (1.75 V and 2.1 V unless
+       ``OVERRANGE_LEVELS`` says otherwise) at fast_hot
    * - ``make supply_order``
      - ``sweeps/outside_ci.toml``
      - both supply orders with the inputs at 1.6 V
@@ -311,8 +315,52 @@ the next code.
      - 1.9750
      - 1.9907
 
-The limits fall short of the 1.75 V and 2.1 V that the architecture
-expected, and stand in the pending list as ``overrange_margin``. An input at
+These limits, of the comparator before the change of design notes, section
+2.12, fall short of the 1.75 V and 2.1 V that the architecture expected.
+After that change ``make overrange_levels`` converted 1.75 V in range A and
+2.1 V in range B on each input at fast_hot, with the other input at 0.8 V,
+on commit 477a3aa. The following table gives those four runs. Each passes:
+the input pair stays within 1.6 V and the next code is right. The largest
+voltage on the comparator is now across the SR latch, not the pair. The
+bisection and the cases at every corner were not rerun, so the limits in
+the table above stand as those of the earlier comparator, and the present
+limit is known only to lie above the levels below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, fast_hot
+     - Code
+     - Next code
+     - Lowest top plate (V)
+     - Comparator, largest (V)
+     - Input pair, largest (V)
+   * - A, VINP at 1.75 V
+     - 912
+     - 554
+     - -0.358
+     - 1.493
+     - 1.453
+   * - A, VINN at 1.75 V
+     - 112
+     - 554
+     - -0.330
+     - 1.485
+     - 1.453
+   * - B, VINP at 2.1 V
+     - 917
+     - 544
+     - -0.329
+     - 1.496
+     - 1.473
+   * - B, VINN at 2.1 V
+     - 106
+     - 544
+     - -0.364
+     - 1.496
+     - 1.473
+
+An input at
 VDDH pulls a top plate to -1.4 V to -1.9 V at the first trial, not the
 -0.7 V that a clamp by the sw_top junction would give, and folds the code
 back into the range at every corner in range A and at fast_hot in range B.

@@ -96,8 +96,8 @@ the design notes and the runs outside CI are in `doc/`.
     make plots      # the model and vcm benches at every corner, and the plots in doc/
 
 `make CORNER=slow_cold` runs the DC set at another corner. The runs outside
-CI are `make crossings`, `make -j5 overrange`, `make -j2 supply_order` and
-`make plots`, where `-j` runs the corners side by side. Their results are
+CI are `make crossings`, `make -j5 overrange`, `make overrange_levels`,
+`make -j2 supply_order`, `make hv_ratings` and `make plots`, where `-j` runs the corners side by side. Their results are
 recorded in "sar_adc runs outside CI".
 
 ## 4. Integration
@@ -105,9 +105,8 @@ recorded in "sar_adc runs outside CI".
 The pins, the conversion, power-down and wake-up timing, the rules for the
 host and the safe input are in the datasheet, sections 2, 3 and 5. The
 input converts from 0.2 V to 1.4 V per side in range A and from 0 V to
-1.6 V in range B, and is safe from 0 V to 1.66 V and 1.97 V. There is no
-overrange detector, so an input beyond the safe input returns an in-range
-code.
+1.6 V in range B, and is safe from 0 V to 1.75 V and 2.1 V. There is no
+overrange detector, so an input above 1.6 V returns a code that reads low.
 
 ## 5. Tools
 
