@@ -251,7 +251,7 @@ of the specification. The passives follow the process corner.
 --------------------------
 
 Every figure in this section comes from ``.ci/run`` on a clean clone of
-commit f1e82e6, which ended SIGNOFF PASS on both configurations in 1540 s
+commit ab8022e, which ended SIGNOFF PASS on both configurations in 1280 s
 on eight cores. Its source is given beside it as one of the following.
 
 .. list-table::
@@ -302,13 +302,13 @@ VDDD figure.
      - transistors, ``sine``
    * - Power at 1 MS/s (uW)
      - at most 250
-     - 96.8
+     - 98.5
      -
      -
      - transistors, ``sine``
    * - of which VDDA, VDDH, VREFP, VDDD (uW)
      -
-     - 21.38, 36.43, 9.57, 29.47
+     - 21.27, 38.05, 9.71, 29.47
      -
      -
      - transistors, ``sine``
@@ -320,13 +320,13 @@ VDDD figure.
      - transistors, ``dc_set``
    * - Gain ratio, range B to range A (0.75 from the netlist)
      - 0.74625 to 0.75375
-     - 0.750007
-     - 0.750012
-     - 0.750012
+     - 0.750014
+     - 0.750006
+     - 0.750014
      - transistors, ``gain``
    * - Untrimmed offset, range A and range B, mean minus and plus 3 sigma (LSB)
      - within 10
-     - -3.45 to 3.85
+     - -3.94 to 4.34
      -
      -
      - transistors, ``offset``
@@ -338,9 +338,9 @@ VDDD figure.
      - transistors, ``wakeup``
    * - Power-down current, analog, reference and VDDH rails (uA)
      - at most 1
-     - 0.0214
-     - 0.0089
-     - 0.0918
+     - 0.0222
+     - 0.0095
+     - 0.0919
      - transistors, ``powerdown``
    * - VCM buffer phase margin with its DAC load, worst of two loads (deg)
      - at least 60
@@ -380,27 +380,27 @@ not simulated. The model's rows are given in the following table.
      - Source, bench
    * - SNDR near Nyquist, range A (dB)
      - at least 56 (stretch 59)
-     - 59.02
-     - 59.17
-     - 58.94
+     - 58.96
+     - 59.19
+     - 58.82
      - model, ``model``
    * - SNDR near Nyquist, range B (dB)
      - at least 56 (stretch 59)
-     - 59.04
-     - 59.19
-     - 58.79
+     - 59.09
+     - 59.17
+     - 58.72
      - model, ``model``
    * - Comparator noise referred to the input, range A (mV rms)
      - at most 0.60
-     - 0.230
-     - 0.166
-     - 0.291
+     - 0.241
+     - 0.177
+     - 0.307
      - model, ``model``
    * - Comparator noise at its input, .noise estimate and hand value (uV rms)
      -
-     - 219, 193
-     - 159, 141
-     - 278, 244
+     - 231, 205
+     - 169, 152
+     - 293, 259
      - transistors, ``model``
    * - DNL and INL, range A, worst code (LSB)
      -
@@ -430,9 +430,9 @@ held to the fast_hot column. Range B reads about 4/3 of each entry.
      - 0.68
      - 0.68
    * - comparator
-     - 0.230
-     - 0.166
-     - 0.291
+     - 0.241
+     - 0.177
+     - 0.307
      - 0.50
      - 0.60
    * - sampling kT/C
@@ -442,15 +442,15 @@ held to the fast_hot column. Range B reads about 4/3 of each entry.
      - 0.04
      - 0.05
    * - DAC mismatch, 3-sigma array
-     - 0.523
-     - 0.523
-     - 0.529
+     - 0.514
+     - 0.519
+     - 0.516
      - 0.45
      - 0.45
    * - tracking distortion
-     - 0.011
-     - 0.021
-     - 0.005
+     - 0.007
+     - 0.013
+     - 0.003
      - 0.50
      - 0.25
    * - DAC settling, MSB residue at the decision
@@ -466,20 +466,20 @@ held to the fast_hot column. Range B reads about 4/3 of each entry.
      - 0.20
      - 0.20
 
-The DAC mismatch term is over its entry by about 16 %, and the kT/C term by
+The DAC mismatch term is over its entry by about 15 %, and the kT/C term by
 8 % at fast_hot, while the comparator and tracking terms have wide margins.
 The mismatch term is the error power that the drawn array adds to a
 noiseless record, so it holds for this seed alone. The SNDR without noise
-or mismatch is 61.42 to 61.47 dB at the three corners, which is the
+or mismatch is 61.43 to 61.48 dB at the three corners, which is the
 quantisation and tracking of the model. VCMB noise reaches both top plates
-alike and cancels in the model. The DAC settles to 0.1 LSB 3.05, 3.23 and
-2.89 ns after its switch gates move at typical, slow_cold and fast_hot,
+alike and cancels in the model. The DAC settles to 0.1 LSB 3.07, 3.24 and
+2.90 ns after its switch gates move at typical, slow_cold and fast_hot,
 within the 12 ns of the trial timing budget, and the switch drive takes
 3.55, 4.61 and 3.00 ns from the bit edge.
 
 The spectra of the range A and range B records at fast_hot, the corner of
 the lowest SNDR, follow (``make plots``, model). The largest spurs in
-range A, the third and ninth harmonics at -71 and -72.5 dB, come from the
+range A, the third and ninth harmonics at -70.9 and -72.0 dB, come from the
 drawn DAC mismatch, since the record without mismatch has none above
 -82 dB.
 
@@ -511,20 +511,20 @@ gates.
      - Source, bench
    * - Lowest top plate in the DC set (V)
      - at least -0.3
-     - -0.078
-     - -0.120
-     - -0.054
+     - -0.080
+     - -0.118
+     - -0.057
      - transistors, ``dc_set``
    * - Lowest top plate in the power-down entry (V)
      - at least -0.3
-     - -0.149
+     - -0.148
      - -0.207
      - -0.103
      - transistors, ``powerdown``
    * - VCMB at the first sample after wake-up against the settled value (mV)
      - within 5
-     - -0.037
-     - -0.355
+     - -0.034
+     - -0.349
      - 0.069
      - transistors, ``wakeup``
    * - VCMB within 5 mV after power-down release (us)
@@ -535,9 +535,9 @@ gates.
      - transistors, ``vcm``
    * - Comparator decision and SR latch at 0.25 LSB (ns)
      - at most 15
-     - 0.82
-     - 1.39
-     - 0.64
+     - 0.74
+     - 1.29
+     - 0.60
      - transistors, ``comparator``
    * - Comparator output follows the sign of 0.25 LSB
      - met
@@ -548,14 +548,14 @@ gates.
    * - bbm and ls_hv delay to the switch gates, non-overlap included (ns)
      - at most 6
      - 3.54
-     - 4.60
-     - 3.01
+     - 4.56
+     - 3.03
      - transistors, ``switch_drive``
    * - Non-overlap at the switch gates (ns)
      - at least 1
-     - 1.87
-     - 2.45
-     - 1.51
+     - 1.62
+     - 2.34
+     - 1.25
      - transistors, ``switch_drive``
    * - ls_hv latches hold without the driver supply, switches off without VDDA
      - met
@@ -565,9 +565,9 @@ gates.
      - transistors, ``supply_guard``
    * - sw_in_16, sw_in_4, sw_in_1 on-resistance (ohm)
      - 400, 1600, 6400
-     - 306, 1224, 4393
-     - 386, 1545, 5670
-     - 274, 1097, 3898
+     - 187, 735, 2606
+     - 236, 921, 3310
+     - 168, 661, 2331
      - extracted
    * - sw_cm_16, sw_cm_4, sw_cm_1 on-resistance (ohm)
      - 6000, 24000, 96000
@@ -764,5 +764,5 @@ The following item is open after three recorded attempts and stands in
        cascoded level shifters (design notes, section 2.9)
 
 The stretch rows are missed: the wake-up takes 1.598 us against 1 us, and
-the model SNDR at fast_hot is 58.94 dB in range A and 58.79 dB in range B
-against 59 dB.
+the model SNDR falls below 59 dB in range A at typical (58.96 dB) and in
+both ranges at fast_hot (58.82 and 58.72 dB).

@@ -536,6 +536,11 @@ not bisected again. Scaling the top-plate swing of the four level runs puts
 it near 1.9 V in range A and 2.3 V in range B, beyond which the top plate
 falls towards the sw_top junction and the code folds back into the range.
 
+In the clean-clone CI of commit ab8022e, the first with this comparator,
+no converter run stopped, where each of the earlier CI runs had stopped one
+offset sample at the comparator's evaluation edge and rerun it with gear.
+One run does not show that the stops are gone, so the rerun stays.
+
 3. Simulation time
 ==================
 

@@ -271,9 +271,9 @@ test or run that covers it.
    * - DR-22
      - 40 s per simulated us does not follow from 900 devices.
      - serious
-     - 863 MOS devices in the converter deck, the drawn cells simulated
-       with their parallel fingers merged (862 transistors in the simulated
-       deck instead of 993), stiff supplies in the harness and no shunts.
+     - 862 MOS devices in the converter deck, the drawn cells simulated
+       with their parallel fingers merged (861 transistors in the simulated
+       deck), stiff supplies in the harness and no shunts.
      - The CPU per simulated us of each converter bench and CI's wall
        time, recorded in the README.
    * - DR-23

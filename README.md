@@ -32,14 +32,14 @@ The P array follows the SAR code and the N array its complement. One bbm and
 one pair of ls_hv serve a capacitor group of both arrays, with the N array's
 reference gates swapped. The input and VCMB switches of every group share
 the phase lines of phase_drive, which makes them and the reference enable
-non-overlapping. The converter deck holds 863 MOS devices, boundary cells
+non-overlapping. The converter deck holds 862 MOS devices, boundary cells
 included.
 
 ## 2. Results
 
 The following table gives the main figures of the whole of `.ci/run` on a
-clean clone of commit f1e82e6, which ended SIGNOFF PASS on both
-configurations in 1540 s on eight cores. The datasheet
+clean clone of commit ab8022e, which ended SIGNOFF PASS on both
+configurations in 1280 s on eight cores. The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst), section 4) has every row at every
 corner, the model's noise terms beside their budget, the logic and flow
 figures and the plots. Transistor figures come from the schematic with
@@ -50,37 +50,37 @@ with its parameters from block simulations at the same corner.
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | SNDR, 16-sample sine at 7/16 of 1 MS/s, range A (dB) | at least 56 | 61.47 | | | transistors |
-| SNDR near Nyquist, 4096 samples, range A and range B (dB) | at least 56 | 59.02, 59.04 | 59.17, 59.19 | 58.94, 58.79 | model |
-| Power at 1 MS/s (uW) | at most 250 | 96.8 | | | transistors |
+| SNDR near Nyquist, 4096 samples, range A and range B (dB) | at least 56 | 58.96, 59.09 | 59.19, 59.17 | 58.82, 58.72 | model |
+| Power at 1 MS/s (uW) | at most 250 | 98.5 | | | transistors |
 | DC-set error, both ranges (LSB) | at most 2 | 0 | 0 | 0 | transistors |
 | Model against transistors on the DC set (LSB) | at most 1 | 0 | 0 | 0 | both |
-| Gain ratio, range B to range A | 0.74625 to 0.75375 | 0.750007 | 0.750012 | 0.750012 | transistors |
-| Offset, both ranges, mean minus and plus 3 sigma (LSB) | within 10 | -3.45 to 3.85 | | | transistors |
+| Gain ratio, range B to range A | 0.74625 to 0.75375 | 0.750014 | 0.750006 | 0.750014 | transistors |
+| Offset, both ranges, mean minus and plus 3 sigma (LSB) | within 10 | -3.94 to 4.34 | | | transistors |
 | Wake-up to a code within 1 LSB of the settled one (us) | at most 2 | 1.598 | 1.598 | 1.598 | transistors |
-| Power-down current (uA) | at most 1 | 0.0214 | 0.0089 | 0.0918 | transistors |
+| Power-down current (uA) | at most 1 | 0.0222 | 0.0095 | 0.0919 | transistors |
 | VCM buffer phase margin (deg) | at least 60 | 72.7 | 75.0 | 70.5 | transistors |
 
-The whole-converter deck as simulated holds 862 MOS devices, with the
-drawn cells' parallel fingers merged (993 without). Each converter bench
+The whole-converter deck as simulated holds 861 MOS devices, with the
+drawn cells' parallel fingers merged. Each converter bench
 prints its CPU per simulated microsecond, which the following table gives
 for the same run, where more runs than cores were started at once. The
 rates meet the budget of 80 s but not the goal of 40 s.
 
 | Bench | Simulated per corner (us) | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| `sine`, four runs and the synthesised-logic run | 18.8 | 62.9, logic run 512 s | | |
-| `dc_set` | 12.1 | 62.1 | 64.8 | 62.4 |
-| `gain` | 5.4 | 59.6 | 61.6 | 59.9 |
-| `wakeup` | 4.25 | 53.2 | 54.8 | 49.3 |
-| `powerdown` | 6.1 | 28.5 | 30.7 | 28.0 |
-| `offset`, 20 samples | 2.68 | 49.2 to 65.3, 1 rerun at 194.6 | | |
+| `sine`, four runs and the synthesised-logic run | 18.8 | 56.8, logic run 485 s | | |
+| `dc_set` | 12.1 | 55.7 | 58.6 | 56.4 |
+| `gain` | 5.4 | 54.2 | 57.5 | 55.2 |
+| `wakeup` | 4.25 | 46.3 | 48.5 | 46.2 |
+| `powerdown` | 6.1 | 24.2 | 25.3 | 23.4 |
+| `offset`, 20 samples | 2.68 | 42.1 to 51.0, no rerun | | |
 
 The drawn cells pass the kit's DRC and LVS in `signoff/sar_adc_drawn.toml`,
 with one row on each cell alone at every corner. The project's own
 measurement of LU.b and the wide-metal spacing rules passes on every drawn
-cell. Both configurations end SIGNOFF PASS. The open items `hv_ratings`,
-`crossing_sw_in_ron` and `overrange_margin` stand in `signoff/pending`, and
-the stretch rows are missed (datasheet, section 6.2). The design review,
+cell. Both configurations end SIGNOFF PASS. The open item `hv_ratings`
+stands in `signoff/pending` after three recorded attempts, and the stretch
+rows are missed (datasheet, section 6.2). The design review,
 the design notes and the runs outside CI are in `doc/`.
 
 ![drawn cells](doc/drawn_cells.png)
