@@ -258,11 +258,12 @@ test or run that covers it.
    * - DR-20
      - An overload on one input overstresses the comparator input.
      - serious
-     - The safe input is the overload limit that the overrange run
-       measures, 1.66 V in range A and 1.97 V in range B, stated in the
-       README.
-     - ``make overrange``, recorded in "sar_adc runs outside CI"; the
-       shortfall against the plan is listed as ``overrange_margin``.
+     - The comparator's pair drains reset a threshold below VDDA instead of
+       to VDDA (design notes, section 2.12), and the safe input of 1.75 V in
+       range A and 2.1 V in range B is stated in the datasheet.
+     - ``make overrange_levels`` at fast_hot, recorded in "sar_adc runs
+       outside CI"; the bisection of ``make overrange`` was not rerun after
+       the change.
    * - DR-21
      - A VCMB clamp has a 0.25 V window and conducts in power-down.
      - moderate
