@@ -854,18 +854,19 @@ the counts from the netlist.
 
 A comparator input pair drawn with the tail device's line (1 um, one
 finger, instead of 16 um in eight) raises the model's comparator noise from
-0.23 to 0.68 mV at typical and 0.85 mV at fast_hot, referred to the input
-in range A. The model SNDR then falls from 59.0 to 57.4 dB at typical and
-56.6 dB at fast_hot, still above 56 dB. A pair at the kit's minimum size
-(0.15 by 0.13 um) read less, 0.52 mV at typical, with the integration
-stretched from 0.36 ns to 1.17 ns. A 16 times narrower VREFP device in
-sw_ref_16 stretches the DAC settling to 31 ns but leaves a residue of
-0.19 mV at the decision, half a clock after the update, and the SNDR does
-not move. The comparator noise is therefore held to its entry of the noise
-budget, 0.60 mV in range A, by an own row (``comparator_noise_budget``),
-and the planted fault ``comparator_pair_small`` fails that row. Each figure
-is from ``signoff sim signoff/sar_adc.toml model`` at the corner named, on
-a patched copy.
+0.24 to 0.68 mV at typical and from 0.31 to 0.84 mV at fast_hot, referred to
+the input in range A. The model SNDR then falls from 59.0 to 57.2 dB at
+typical and from 58.8 to 56.5 dB at fast_hot, still above 56 dB. A pair at
+the kit's minimum size (0.15 by 0.13 um) read less, 0.52 mV at typical,
+with the integration stretched from 0.36 ns to 1.17 ns (on the comparator
+before section 2.12). A 16 times narrower VREFP device in sw_ref_16
+stretches the DAC settling to 31 ns but leaves a residue of 0.19 mV at the
+decision, half a clock after the update, and the SNDR does not move. The
+comparator noise is therefore held to its entry of the noise budget,
+0.60 mV in range A, by an own row (``comparator_noise_budget``), and the
+planted fault ``comparator_pair_small`` fails that row. Each figure is from
+``signoff sim signoff/sar_adc.toml model`` at the corner named, on a
+patched copy.
 
 4.6 KLU refuses .noise
 ----------------------
