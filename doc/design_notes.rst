@@ -875,7 +875,8 @@ ngspice 45 stops a noise analysis under the header's ``klu`` option. The
 comparator noise deck adds ``.option sparse`` after the header, and the
 model bench fails unless its log shows the sparse solver and the estimate
 lies within a factor of 2 of the hand value (4kT gamma gm with gamma 2/3).
-The ratio was 1.13 to 1.14 at the three corners.
+The ratio was 1.11 to 1.13 at the three corners in the CI of commit
+ab8022e.
 
 4.7 The model follows the core's N array, not dac_n
 ---------------------------------------------------
