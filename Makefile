@@ -120,8 +120,14 @@ supply_order: $(OUTSIDE_LOGS)/supply_order_typical.log $(OUTSIDE_LOGS)/supply_or
 # level that the on-resistance rows need, outside CI
 HV_CONFIG := sweeps/hv_ratings.toml
 
+HV_BLOCKS := $(addprefix spice/,supply_guard.spice phase_drive.spice bbm.spice ls_hv.spice \
+               sw_in.spice sw_cm.spice sw_ref.spice sw_top.spice)
+
+benches/hv_stress_measures.inc: benches/switch_drive.inc scripts/gen_hv_stress.tcl $(HV_BLOCKS)
+	tclsh scripts/gen_hv_stress.tcl benches/switch_drive.inc $@ $(HV_BLOCKS)
+
 .PHONY: hv_ratings
-hv_ratings: logic merged
+hv_ratings: benches/hv_stress_measures.inc logic merged
 	mkdir -p $(OUTSIDE_LOGS)
 	@for corner in $(CORNERS); do \
 	  signoff sim $(HV_CONFIG) hv_stress --corner $$corner --out build/work/hv_stress_$$corner \

@@ -164,7 +164,9 @@ following table, counted from the rising edge that starts cycle 0.
      - DATA takes the result and DRDY is high for the cycle
 
 DRDY therefore rises 11 rising edges after the sampling instant, once every
-16 edges. DATA changes only on the edge where DRDY rises.
+16 edges. DATA changes only on the edge where DRDY rises. The edge counts of
+this section are those of sar_ctrl's RTL, which the ``logic`` bench checks
+around the model in the CI run of section 4.2.
 
 3.2 Power-down and wake-up
 --------------------------
@@ -478,7 +480,8 @@ within the 12 ns of the trial timing budget, and the switch drive takes
 3.55, 4.61 and 3.00 ns from the bit edge.
 
 The spectra of the range A and range B records at fast_hot, the corner of
-the lowest SNDR, follow (``make plots``, model). The largest spurs in
+the lowest SNDR, follow (``make plots`` on commit 286e93c, whose circuits
+are those of ab8022e, model). The largest spurs in
 range A, the third and ninth harmonics at -70.9 and -72.0 dB, come from the
 drawn DAC mismatch, since the record without mismatch has none above
 -82 dB.
@@ -486,7 +489,7 @@ drawn DAC mismatch, since the record without mismatch has none above
 .. image:: model_spectrum.png
 
 DNL and INL from a ramp over range A with 8 hits a code follow (``make
-plots``, model at fast_hot, with the mismatch of the SNDR records and no
+plots`` on commit 286e93c, model at fast_hot, with the mismatch of the SNDR records and no
 noise). No code is missing.
 
 .. image:: model_linearity.png
@@ -589,12 +592,14 @@ gates.
      - extracted
 
 The on-resistance of one sw_in_16 against its input follows, from the
-model bench's sweep of the extracted cell at each corner (``make plots``).
+model bench's sweep of the extracted cell at each corner (``make plots`` on
+commit 286e93c).
 
 .. image:: ron_sw_in.png
 
 The VCM buffer's loop gain with the heavy DAC load follows, from the
-``vcm`` bench at each corner (``make plots``, transistors).
+``vcm`` bench at each corner (``make plots`` on commit 286e93c,
+transistors).
 
 .. image:: vcm_loop.png
 

@@ -337,10 +337,12 @@ its input at 0 V.
 
 The bench ``hv_stress`` (``signoff sim sweeps/hv_ratings.toml hv_stress
 --corner fast_hot``, extracted cells) prints the largest voltage from gate
-to source or drain of every sg13_hv device in each block. At fast_hot it
-read 3.87 V in phase_drive, 3.86 V in ls_hv, 3.73 to 3.79 V in sw_in,
-3.62 V in sw_ref_16 and supply_guard, 3.00 V in sw_top and 2.84 V in sw_cm,
-the edges kicking the gates past VDDH. The bench ``sw_gate_level`` gives
+to source or drain of every sg13_hv device in each block, from measures that
+scripts/gen_hv_stress.tcl types out of the block netlists. On the present
+circuits (widened sw_in) it read 3.87 V in phase_drive, 3.86 V in ls_hv,
+3.78 to 3.82 V in sw_in, 3.62 V in sw_ref_16 and supply_guard, 3.04 V in
+sw_top and 2.84 V in sw_cm, the edges kicking the gates past VDDH. The
+attempts below were made on the circuits before the widening. The bench ``sw_gate_level`` gives
 the gate level each switch needs (``signoff sim sweeps/hv_ratings.toml
 sw_gate_level --schematic``). For sw_in_16 at 400 ohm and 1.6 V of input it
 is 2.984 V at slow_cold with VDDH at 3.0 V, 3.062 V at typical and 3.120 V

@@ -2,6 +2,8 @@
 # flow.tcl   stock OpenROAD flow and two-corner timing of sar_ctrl
 #-------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval flow {
     variable root    [file normalize [file join [file dirname [info script]] ..]]
     variable work    [file join $root build flow]
@@ -20,16 +22,6 @@ proc flow::flow_home {} {
 #-------------------------------------------------------------------------------
 # Report parsing
 #-------------------------------------------------------------------------------
-
-proc flow::read_text {path} {
-    if {![file readable $path]} {
-        error "flow: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Worst slack of a report_checks report, one path per group. Every path must
 # end in a slack line that reads as a number.
@@ -155,7 +147,7 @@ proc flow::time_corner {corner liberty} {
     if {[catch {exec sta -no_init -no_splash -exit $script >& [file join $dir sta.log]}]} {
         error "flow: OpenSTA failed at the $corner corner, see [file join $dir sta.log]"
     }
-    return [list [worst_slack [read_text $setupReport]] [worst_slack [read_text $holdReport]]]
+    return [list [worst_slack [measure::read_text $setupReport]] [worst_slack [measure::read_text $holdReport]]]
 }
 
 proc flow::main {} {
@@ -172,7 +164,7 @@ proc flow::main {} {
         dict set setup $corner $setupSlack
         dict set hold  $corner $holdSlack
     }
-    set violations [route_violations [read_text [file join $logs 5_2_route.log]]]
+    set violations [route_violations [measure::read_text [file join $logs 5_2_route.log]]]
 
     puts "setup_slack_ns = [worst_of $setup]"
     puts "hold_slack_ns = [worst_of $hold]"

@@ -4,6 +4,7 @@
 #-------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] spiceinit.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval model_params {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
@@ -26,16 +27,6 @@ namespace eval model_params {
 #-------------------------------------------------------------------------------
 # Files and numbers
 #-------------------------------------------------------------------------------
-
-proc model_params::read_file {path} {
-    if {![file readable $path]} {
-        error "model_params: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc model_params::write_file {path text} {
     set handle [open $path w]
@@ -351,7 +342,7 @@ proc model_params::cut_subckt {pair} {
 #-------------------------------------------------------------------------------
 
 proc model_params::kit_delvto {path model} {
-    set text [read_file $path]
+    set text [measure::read_text $path]
     set name [regsub {^sg13_} $model sg13g2_]_delvto_mm
     if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
         error "model_params: no $name in $path"
@@ -362,7 +353,7 @@ proc model_params::kit_delvto {path model} {
 # The kit writes the spread of cap_carea_mm as agauss(1, spread, n) with n one
 # sigma whenever mismatch is on, so the spread is the sigma at 1 um2.
 proc model_params::kit_carea {path} {
-    set text [read_file $path]
+    set text [measure::read_text $path]
     if {![regexp {cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([^,\s]+)\s*,} $text -> spread]} {
         error "model_params: no cap_carea_mm in $path"
     }
@@ -410,7 +401,7 @@ proc model_params::figure {log name} {
 # Pairs of a wrdata file with one vector: {time value} rows
 proc model_params::read_pairs {path} {
     set rows {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         set row [regexp -all -inline {\S+} $line]
         if {![llength $row]} {
             continue
@@ -532,7 +523,7 @@ proc model_params::run {names {followups {}}} {
     }
     set logs [dict create]
     foreach name $started {
-        set log [read_file [file join $dir $name.log]]
+        set log [measure::read_text [file join $dir $name.log]]
         if {$name in $failed || [regexp -nocase {error|aborted|too small} $log]} {
             error "model_params: ngspice run $name failed, see [file join $dir $name.log]"
         }
@@ -836,7 +827,7 @@ proc model_params::noise_deck {pair vmid} {
 
 proc model_params::noise_after {pair} {
     variable dir
-    noise_deck $pair [figure [read_file [file join $dir mp_cmp_tran.log]] v_mid]
+    noise_deck $pair [figure [measure::read_text [file join $dir mp_cmp_tran.log]] v_mid]
 }
 
 #-------------------------------------------------------------------------------
@@ -852,9 +843,9 @@ proc model_params::extract {} {
     global env
 
     setup
-    set netlist [read_file $env(SIGNOFF_NETLIST)]
+    set netlist [measure::read_text $env(SIGNOFF_NETLIST)]
     set cdac    [read_cdac $netlist]
-    set core    [read_core [read_file [file join $root spice sar_core.spice]]]
+    set core    [read_core [measure::read_text [file join $root spice sar_core.spice]]]
     set pair    [read_pair $netlist]
     set models  $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 

@@ -111,9 +111,7 @@ proc sar_model::read_record {path} {
     if {![file exists $path]} {
         error "sar_model: no record $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
     set codes {}
     set held {}
     set topMin ""

@@ -9,9 +9,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts flow.tcl]
 set cases [file join $here cases]
 
-set setup [flow::read_text [file join $cases flow_setup_slow.rpt]]
-set hold  [flow::read_text [file join $cases flow_hold_fast.rpt]]
-set route [flow::read_text [file join $cases flow_route.log]]
+set setup [measure::read_text [file join $cases flow_setup_slow.rpt]]
+set hold  [measure::read_text [file join $cases flow_hold_fast.rpt]]
+set route [measure::read_text [file join $cases flow_route.log]]
 
 # The two path groups of a report, in the order given.
 proc groups {text} {
@@ -57,7 +57,7 @@ test truncated {a path cut off before its slack fails} -body {
 } -returnCodes error -match glob -result {*2 paths but 1 slack lines*}
 
 test missing-report {a report that was never written fails} -body {
-    flow::read_text [file join $cases flow_absent.rpt]
+    measure::read_text [file join $cases flow_absent.rpt]
 } -returnCodes error -match glob -result {*cannot read*}
 
 #-------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts model_params.tcl]
 set cases [file join $here cases]
-set netlist [model_params::read_file [file join $cases model_params_netlist.spice]]
+set netlist [measure::read_text [file join $cases model_params_netlist.spice]]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -48,11 +48,11 @@ test cdac-top {top-plate wire} -body {
 } -result {1.2e-13}
 
 test cdac-missing {a netlist without cdac fails} -body {
-    model_params::read_cdac [model_params::read_file [file join $cases model_params_no_cdac.spice]]
+    model_params::read_cdac [measure::read_text [file join $cases model_params_no_cdac.spice]]
 } -returnCodes error -match glob -result {*no subcircuit cdac*}
 
 test cdac-size-mixed {a unit of another size fails} -body {
-    model_params::read_cdac [model_params::read_file [file join $cases model_params_bad_unit.spice]]
+    model_params::read_cdac [measure::read_text [file join $cases model_params_bad_unit.spice]]
 } -returnCodes error -match glob -result {*not the size of the others*}
 
 test cdac-no-ends {a cdac without .ends fails} -body {
@@ -68,7 +68,7 @@ test core-units-per-switch {units driven by one sw_in_16} -body {
 } -result 2
 
 test core-missing {a netlist without sar_core fails} -body {
-    model_params::read_core [model_params::read_file [file join $cases model_params_no_cdac.spice]]
+    model_params::read_core [measure::read_text [file join $cases model_params_no_cdac.spice]]
 } -returnCodes error -match glob -result {*no subcircuit sar_core*}
 
 test pair-size {input pair width and length} -body {
@@ -87,7 +87,7 @@ test pair-cut {the cut copy holds the pair and the tail, and no latch} -body {
 } -result {{inp inn clk vss xp xn} 3 0}
 
 test pair-missing {a comparator without its input pair fails} -body {
-    model_params::read_pair [model_params::read_file [file join $cases model_params_no_cdac.spice]]
+    model_params::read_pair [measure::read_text [file join $cases model_params_no_cdac.spice]]
 } -returnCodes error -match glob -result {*0 devices on comparator input inp*}
 
 #-------------------------------------------------------------------------------
@@ -130,7 +130,7 @@ test kit-missing {a library without the model's parameter fails} -body {
 # Simulator output
 #-------------------------------------------------------------------------------
 
-set log [model_params::read_file [file join $cases model_params_log.txt]]
+set log [measure::read_text [file join $cases model_params_log.txt]]
 
 test figure-found {a printed measure} -body {
     model_params::figure $log t_int
