@@ -5,103 +5,19 @@
 # Usage: tclsh scripts/gen_hv_stress.tcl CIRCUIT OUTPUT SPICE...
 # Writes one measure a block of CIRCUIT (a deck fragment) with the largest
 # voltage from gate to source and from gate to drain of every sg13_hv device
-# under its instances, found through the subcircuits of the SPICE files.
+# under its instances, flattened through the subcircuits of the SPICE files.
 
-namespace eval stress {
-    variable subckts [dict create]
-}
+source [file join [file dirname [info script]] stress.tcl]
 
-proc stress::read_lines {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
+set stress::models {sg13_hv_nmos sg13_hv_pmos}
+lappend stress::leaves sg13g2_buf_1
 
-# Instance line: its name, its nodes and what it instantiates, the word
-# before the first parameter
-proc stress::instance {line} {
-    set words {}
-    foreach word [lrange $line 1 end] {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        lappend words $word
-    }
-    if {[llength $words] < 2} {
-        error "stress: unreadable instance '$line'"
-    }
-    list [lindex $line 0] [lrange $words 0 end-1] [lindex $words end]
-}
-
-proc stress::read_subckts {path} {
-    variable subckts
-    set name ""
-    foreach line [read_lines $path] {
-        set word [string tolower [lindex $line 0]]
-        if {$word eq ".subckt"} {
-            set name [lindex $line 1]
-            dict set subckts $name [dict create ports [lrange $line 2 end] body {}]
-        } elseif {$word eq ".ends"} {
-            set name ""
-        } elseif {$name ne "" && [string index $word 0] eq "x"} {
-            dict with subckts $name {
-                lappend body [instance $line]
-            }
-        }
-    }
-}
-
-# Gate pairs of every sg13_hv device under one instance, as node pairs in the
-# deck's naming (x1.x2.net for an internal net).
-proc stress::pairs {instance nodes model prefix} {
-    variable subckts
-    if {[string match sg13_hv_* $model]} {
-        lassign $nodes drain gate source
-        return [list [list $gate $source] [list $gate $drain]]
-    }
-    if {![dict exists $subckts $model]} {
-        return {}
-    }
-    set ports [dict get $subckts $model ports]
-    if {[llength $ports] != [llength $nodes]} {
-        error "stress: $instance gives [llength $nodes] nodes to $model with [llength $ports] ports"
-    }
-    set map [dict create 0 0]
-    foreach port $ports node $nodes {
-        dict set map $port $node
-    }
-    set path "$prefix[string tolower $instance]."
-    set result {}
-    foreach inner [dict get $subckts $model body] {
-        lassign $inner name innerNodes innerModel
-        set mapped {}
-        foreach node $innerNodes {
-            lappend mapped [expr {[dict exists $map $node] ? [dict get $map $node] : "$path$node"}]
-        }
-        lappend result {*}[pairs $name $mapped $innerModel $path]
-    }
-    return $result
-}
-
-proc stress::voltage {node} {
-    expr {$node eq "0" ? "0" : "v($node)"}
+proc voltage {net} {
+    expr {$net eq "0" ? "0" : "v($net)"}
 }
 
 # A balanced tree of two-argument max, which ngspice's max takes
-proc stress::max_tree {terms} {
+proc max_tree {terms} {
     while {[llength $terms] > 1} {
         set next {}
         foreach {a b} $terms {
@@ -112,47 +28,44 @@ proc stress::max_tree {terms} {
     lindex $terms 0
 }
 
-#-------------------------------------------------------------------------------
-# Measures
-#-------------------------------------------------------------------------------
-
 lassign $argv circuit output
-foreach path [lrange $argv 2 end] {
-    stress::read_subckts $path
+set netlist [stress::read_netlist [concat [lrange $argv 2 end] [list $circuit]]]
+
+# block of each top-level instance
+set blockOf [dict create]
+foreach instance [dict get $netlist {} instances] {
+    lassign $instance name nodes model
+    dict set blockOf $name $model
 }
 
+# gate to source and gate to drain, each pair of nets once a block
 set blocks [dict create]
-foreach line [stress::read_lines $circuit] {
-    if {[string index [string tolower $line] 0] ne "x"} {
-        continue
-    }
-    lassign [stress::instance $line] name nodes model
-    foreach pair [stress::pairs $name $nodes $model ""] {
-        lassign [lsort $pair] a b
-        if {$a ne $b} {
-            dict set blocks $model "$a $b" 1
+foreach device [stress::devices $netlist] {
+    lassign $device name nets
+    lassign $nets drain gate source
+    set block [dict get $blockOf [lindex [split $name .] 0]]
+    foreach other [list $source $drain] {
+        if {$other ne $gate} {
+            dict set blocks $block [lsort [list $gate $other]] 1
         }
     }
-}
-if {[dict size $blocks] == 0} {
-    error "stress: no sg13_hv device under any instance of $circuit"
 }
 
 set lines [list \
     "* Generated by scripts/gen_hv_stress.tcl from $circuit; rerun it, do not edit." \
     "* Largest voltage from gate to source or drain of the sg13_hv devices, a block" \
-    "* a measure, each device pair of nets once." ""]
+    "* a measure, each pair of nets once." ""]
 set names {}
-foreach model [lsort [dict keys $blocks]] {
+foreach block [lsort [dict keys $blocks]] {
     set terms {}
-    foreach pair [lsort [dict keys [dict get $blocks $model]]] {
+    foreach pair [lsort [dict keys [dict get $blocks $block]]] {
         lassign $pair a b
-        lappend terms "abs([stress::voltage $a]-[stress::voltage $b])"
+        lappend terms "abs([voltage $a]-[voltage $b])"
     }
-    lappend names ${model}_gate_v
-    lappend lines ".meas tran ${model}_gate_v max par('[stress::max_tree $terms]') from=1n"
+    lappend names ${block}_gate_v
+    lappend lines ".meas tran ${block}_gate_v max par('[max_tree $terms]') from=1n"
 }
-lappend lines ".meas tran hv_gate_max_v param='[stress::max_tree $names]'" ""
+lappend lines ".meas tran hv_gate_max_v param='[max_tree $names]'" ""
 
 set handle [open $output w]
 puts -nonewline $handle [join $lines \n]
