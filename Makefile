@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 
 SIGNOFF_CONFIG := signoff/sar_adc.toml
-CONFIGS        := $(filter-out %.limits.toml %.cells.toml %.rows.toml,$(wildcard signoff/*.toml))
+CONFIGS        := $(filter-out %.limits.toml %.cells.toml %.rows.toml %.converter.toml,$(wildcard signoff/*.toml))
 CORNERS        := typical slow_cold fast_hot
 CORNER         ?= typical
 JOBS           ?= 8
@@ -26,37 +26,63 @@ logic: build/logic/sar_cosim.vvp build/logic/sar_ctrl_syn.spice
 
 # Stock OpenROAD flow of sar_ctrl, timed at the slow and fast Liberty corners
 flow:
-	tclsh scripts/flow.tcl
+	tclsh benches/flow.tcl
 
-# Drawn cells, one Magic script per family, GDS in build/layout
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Drawn cells
+# The drawn cells are the [[cell]] entries of the cells file with a layout.
+# One Magic script per family (sw_in for sw_in_1, sw_in_4 and sw_in_16)
+# writes their GDS in build/layout and leaves a stamp, so that make merged
+# draws and extracts again only after a script has changed. make layout
+# always draws every family.
+CELLS_FILE := signoff/sar_adc.cells.toml
+DRAWN      := $(shell tclsh scripts/cells.tcl drawn $(CELLS_FILE))
+ifeq ($(strip $(DRAWN)),)
+$(error no drawn cell read from $(CELLS_FILE))
+endif
+family      = $(shell echo $(1) | sed -E 's/_[0-9]+$$//')
+STAMPS     := $(sort $(foreach cell,$(DRAWN),build/layout/$(call family,$(cell)).stamp))
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/layout/%.stamp: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@if grep -q '^Error' build/layout/$*.log; then cat build/layout/$*.log; exit 1; fi
+	touch $@
 
 .PHONY: layout
 layout:
-	mkdir -p build/layout
-	@for script in layout/sw_in.tcl layout/sw_cm.tcl layout/sw_top.tcl layout/ls_hv.tcl; do \
-	  log=build/layout/$$(basename $$script .tcl).log; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null > $$log 2>&1; \
-	  if grep -q '^Error' $$log; then cat $$log; exit 1; fi; \
-	done
+	rm -f $(STAMPS)
+	$(MAKE) --no-print-directory $(STAMPS)
 
-# Capacitance-only extraction of the drawn cells with parallel fingers merged,
-# the netlists every bench of signoff/sar_adc.toml simulates
-.PHONY: merged
-merged: layout
+# Capacitance-only extraction of each drawn cell with its parallel fingers
+# merged, the netlists every bench of signoff/sar_adc.toml simulates
+define merged_rule
+build/merged/$(1).spice: build/layout/$(call family,$(1)).stamp scripts/merge_fingers.tcl
 	mkdir -p build/merged
-	signoff extract signoff/sar_adc_drawn.toml $(DRAWN) > build/merged/extract.log
-	@for cell in $(DRAWN); do \
-	  tclsh scripts/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
-	done
+	signoff extract signoff/sar_adc_drawn.toml $(1) > build/merged/$(1).log
+	tclsh scripts/merge_fingers.tcl build/extracted/$(1).spice $$@
+endef
+$(foreach cell,$(DRAWN),$(eval $(call merged_rule,$(cell))))
+
+.PHONY: merged
+merged: $(DRAWN:%=build/merged/%.spice)
 
 # LU.b and wide-metal spacing of the drawn cells, measured by the project
 PYTHON_EXE ?= python3
-DRAWN      := sw_in_1 sw_in_4 sw_in_16 sw_cm_1 sw_cm_4 sw_cm_16 sw_top ls_hv
 
 .PHONY: rules
-rules: layout
+rules: $(STAMPS)
 	$(PYTHON_EXE) scripts/rules.py $(DRAWN:%=build/layout/%.gds)
+
+# Whole-converter bench entries, typed out with the cells file's leaf blocks
+CONVERTER_BENCHES := signoff/sar_adc.converter.toml sweeps/outside_ci.converter.toml \
+                     sweeps/crossings.converter.toml
+
+$(CONVERTER_BENCHES) &: $(CELLS_FILE) scripts/gen_converter_benches.tcl scripts/cells.tcl
+	tclsh scripts/gen_converter_benches.tcl $(CELLS_FILE)
+
+.PHONY: benches
+benches: $(CONVERTER_BENCHES)
 
 # Generated netlists, rewritten from their scripts
 netlists:
@@ -64,12 +90,12 @@ netlists:
 	tclsh scripts/gen_core.tcl spice/sar_core.spice
 
 # One typical conversion run: the DC set at the chosen corner
-conversion: logic merged
+conversion: logic merged benches
 	signoff sim $(SIGNOFF_CONFIG) dc_set --corner $(CORNER)
 
 # Block benches at the supply and process crossings, outside CI
 crossings: logic merged
-	tclsh scripts/crossings.tcl
+	tclsh benches/crossings.tcl
 
 # Runs outside CI
 # Each corner's bench output is kept in its own log under build/outside_ci,
@@ -87,7 +113,7 @@ define outside_run
 	cp build/work/$(3)/spec/$(1)/*/command.log $(OUTSIDE_LOGS)/$(3).log
 endef
 
-.PHONY: overrange overrange_levels supply_order rerun
+.PHONY: overrange overrange_levels supply_order package rerun
 rerun:
 
 $(OUTSIDE_LOGS)/overrange_%.log: rerun | logic merged
@@ -116,26 +142,22 @@ supply_order: $(OUTSIDE_LOGS)/supply_order_typical.log $(OUTSIDE_LOGS)/supply_or
 	cat $^ > $(OUTSIDE_LOGS)/supply_order.log
 	cat $(OUTSIDE_LOGS)/supply_order.log
 
-# Gate stress of the sg13_hv devices at every corner, and the switch gate
-# level that the on-resistance rows need, outside CI
-HV_CONFIG := sweeps/hv_ratings.toml
-
+# sg13_hv terminal-voltage measures of the switch_drive bench, typed out
+# from its circuit and the block netlists
 HV_BLOCKS := $(addprefix spice/,supply_guard.spice phase_drive.spice bbm.spice ls_hv.spice \
-               sw_in.spice sw_cm.spice sw_ref.spice sw_top.spice)
+               sw_in.spice sw_cm.spice sw_ref.spice sw_top.spice vcm_buffer.spice)
 
-benches/hv_stress_measures.inc: benches/switch_drive.inc scripts/gen_hv_stress.tcl $(HV_BLOCKS)
+benches/hv_stress_measures.inc: benches/switch_drive.inc scripts/gen_hv_stress.tcl scripts/stress.tcl $(HV_BLOCKS)
 	tclsh scripts/gen_hv_stress.tcl benches/switch_drive.inc $@ $(HV_BLOCKS)
 
-.PHONY: hv_ratings
-hv_ratings: benches/hv_stress_measures.inc logic merged
-	mkdir -p $(OUTSIDE_LOGS)
-	@for corner in $(CORNERS); do \
-	  signoff sim $(HV_CONFIG) hv_stress --corner $$corner --out build/work/hv_stress_$$corner \
-	    > $(OUTSIDE_LOGS)/hv_stress_$$corner.log 2>&1 || { cat $(OUTSIDE_LOGS)/hv_stress_$$corner.log; exit 1; }; \
-	  signoff sim $(HV_CONFIG) sw_gate_level --corner $$corner --schematic --out build/work/sw_gate_level_$$corner \
-	    > $(OUTSIDE_LOGS)/sw_gate_level_$$corner.log 2>&1 || { cat $(OUTSIDE_LOGS)/sw_gate_level_$$corner.log; exit 1; }; \
-	done
-	cat $(CORNERS:%=$(OUTSIDE_LOGS)/hv_stress_%.log) $(CORNERS:%=$(OUTSIDE_LOGS)/sw_gate_level_%.log)
+# The DC set at every corner with the package inductance, outside CI
+$(OUTSIDE_LOGS)/package_%.log: rerun | logic merged benches
+	$(call outside_run,dc_set,$*,package_$*,-D package=package)
+
+.PHONY: package
+package: $(CORNERS:%=$(OUTSIDE_LOGS)/package_%.log)
+	cat $^ > $(OUTSIDE_LOGS)/package.log
+	cat $(OUTSIDE_LOGS)/package.log
 
 # Datasheet plots, outside CI
 # The model and vcm benches run at every corner, and the spectra and linearity
@@ -160,7 +182,7 @@ plots: logic merged
 test:
 	tclsh tests/all.tcl
 
-signoff: logic merged
+signoff: logic merged benches
 	@for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done

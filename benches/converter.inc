@@ -5,39 +5,59 @@
 * VDDD differs from VDDA by the corner parameter vddd_delta, 0 where a
 * corner has none.
 
-* supplies and references, each through its source impedance
-* The supplies are the stiff on-chip grid with 1 nF of decoupling. With
-* 0.5 ohm in series the time step collapsed on vdda or vddd in some runs,
-* as it did in the synthesised-logic run, and never with 1 mohm.
+* supplies and ground through the package
+* Each rail and VSS reaches the macro through its bond wire, package lead
+* and top-level route. The sources stand for the board and stay on node 0,
+* so i(vvdda) and its siblings are the currents into the macro's pins.
+* The bench sets the inductance. The benches of CI keep the resistance and
+* drop the 2.5 nH, which takes each run 1.6 to 1.8 times the CPU time and
+* stops the DC set at slow_cold; make package runs the DC set with it.
+.param pkg_l = $PACKAGE_L
+.param pkg_r = 0.65
 vvdda     vdda_s 0 {vdd}
-rvdda     vdda_s vdda 1m
-cvdda     vdda 0 1n
+lvdda     vdda_s vdda_w {pkg_l}
+rvdda     vdda_w vdda {pkg_r}
 vvddd     vddd_s 0 {vdd + $VDDD_DELTA}
-rvddd     vddd_s vddd 1m
-cvddd     vddd 0 1n
+lvddd     vddd_s vddd_w {pkg_l}
+rvddd     vddd_w vddd {pkg_r}
 vvddh     vddh_s 0 {vddh}
-rvddh     vddh_s vddh 1m
-cvddh     vddh 0 1n
+lvddh     vddh_s vddh_w {pkg_l}
+rvddh     vddh_w vddh {pkg_r}
+lvss      0 vss_w {pkg_l}
+rvss      vss_w vss {pkg_r}
+
+* The runs start with the supplies up (uic). The rails and the decoupling
+* start charged, or the inrush through the package rings past the rails.
+.ic v(vdda)={vdd} v(vdda_w)={vdd} v(vddd)={vdd + $VDDD_DELTA} v(vddd_w)={vdd + $VDDD_DELTA}
++   v(vddh)={vddh} v(vddh_w)={vddh}
+
+* references, each through its source impedance
+* The reference capacitors return to the macro's VSS, where they hold the
+* DAC during the trials. Returned to node 0, they tied the 150 fF of each
+* reference route to the board ground, which rang near 10 GHz against the
+* package inductance and took 40 % more time points.
 vvrefp    vrefp_s 0 1.2
 rvrefp    vrefp_s vrefp 5
-cvrefp    vrefp 0 100p
+cvrefp    vrefp vss 100p
 vvrefn    vrefn_s 0 0
 rvrefn    vrefn_s vrefn 5
-cvrefn    vrefn 0 100p
+cvrefn    vrefn vss 100p
 vvcm      vcm_s 0 0.8
 rvcm      vcm_s vcm 10k
 cvcm      vcm 0 10p
 
-* inputs through 1 kOhm per side
+* inputs through 1 kOhm per side, with pad, ESD and lead capacitance
 rinp      vinp_s vinp 1k
+cinp      vinp vss 1p
 rinn      vinn_s vinn 1k
+cinn      vinn vss 1p
 
 * input boundary cells
-xin_clk    clk_b clk_s vddd 0 sg13g2_buf_1
-xin_rst    rst_b rst_s vddd 0 sg13g2_buf_1
-xin_pd     pd_b pd_s vddd 0 sg13g2_buf_1
-xin_range  range_b range_s vddd 0 sg13g2_buf_1
-xin_cmp    cmp_b cmp vddd 0 sg13g2_buf_1
+xin_clk    clk_b clk_s vddd vss sg13g2_buf_1
+xin_rst    rst_b rst_s vddd vss sg13g2_buf_1
+xin_pd     pd_b pd_s vddd vss sg13g2_buf_1
+xin_range  range_b range_s vddd vss sg13g2_buf_1
+xin_cmp    cmp_b cmp vddd vss sg13g2_buf_1
 
 * sar_ctrl RTL in Icarus
 * One threshold, so that the bridge never hands Icarus an x: a 0 -> x -> 1
@@ -58,28 +78,28 @@ aout      [sample_n_d trk_hi_d trk_lo_d cm_lo_d dp9_d dp8_d dp7_d dp6_d dp5_d dp
 * node of the core has a DC path in the operating point.
 * DATA and DRDY go to the host, not to an analog block, so they are read at
 * the bridge. The synthesised-logic run of the sine bench loads them.
-xout_sample   sample sample_n_a vddd 0 sg13g2_inv_1
-xout_trk_hi   trk_hi trk_hi_a vddd 0 sg13g2_buf_1
-xout_trk_lo   trk_lo trk_lo_a vddd 0 sg13g2_buf_1
-xout_cm_lo    cm_lo cm_lo_a vddd 0 sg13g2_buf_1
-xout_dp9      dp9 dp9_a vddd 0 sg13g2_buf_1
-xout_dp8      dp8 dp8_a vddd 0 sg13g2_buf_1
-xout_dp7      dp7 dp7_a vddd 0 sg13g2_buf_1
-xout_dp6      dp6 dp6_a vddd 0 sg13g2_buf_1
-xout_dp5      dp5 dp5_a vddd 0 sg13g2_buf_1
-xout_dp4      dp4 dp4_a vddd 0 sg13g2_buf_1
-xout_dp3      dp3 dp3_a vddd 0 sg13g2_buf_1
-xout_dp2      dp2 dp2_a vddd 0 sg13g2_buf_1
-xout_dp1      dp1 dp1_a vddd 0 sg13g2_buf_1
-xout_dp0      dp0 dp0_a vddd 0 sg13g2_buf_1
-xout_dum_n    dum_n dum_n_a vddd 0 sg13g2_buf_1
-xout_cmp_clk  cmp_clk cmp_clk_a vddd 0 sg13g2_buf_1
-xout_drv_en   drv_en drv_off_a vddd 0 sg13g2_inv_1
-xout_bias_en  bias_en bias_en_a vddd 0 sg13g2_buf_1
-xout_boost    boost boost_a vddd 0 sg13g2_buf_1
+xout_sample   sample sample_n_a vddd vss sg13g2_inv_1
+xout_trk_hi   trk_hi trk_hi_a vddd vss sg13g2_buf_1
+xout_trk_lo   trk_lo trk_lo_a vddd vss sg13g2_buf_1
+xout_cm_lo    cm_lo cm_lo_a vddd vss sg13g2_buf_1
+xout_dp9      dp9 dp9_a vddd vss sg13g2_buf_1
+xout_dp8      dp8 dp8_a vddd vss sg13g2_buf_1
+xout_dp7      dp7 dp7_a vddd vss sg13g2_buf_1
+xout_dp6      dp6 dp6_a vddd vss sg13g2_buf_1
+xout_dp5      dp5 dp5_a vddd vss sg13g2_buf_1
+xout_dp4      dp4 dp4_a vddd vss sg13g2_buf_1
+xout_dp3      dp3 dp3_a vddd vss sg13g2_buf_1
+xout_dp2      dp2 dp2_a vddd vss sg13g2_buf_1
+xout_dp1      dp1 dp1_a vddd vss sg13g2_buf_1
+xout_dp0      dp0 dp0_a vddd vss sg13g2_buf_1
+xout_dum_n    dum_n dum_n_a vddd vss sg13g2_buf_1
+xout_cmp_clk  cmp_clk cmp_clk_a vddd vss sg13g2_buf_1
+xout_drv_en   drv_en drv_off_a vddd vss sg13g2_inv_1
+xout_bias_en  bias_en bias_en_a vddd vss sg13g2_buf_1
+xout_boost    boost boost_a vddd vss sg13g2_buf_1
 
 * analog core
 xcore     vinp vinn vrefp vrefn vcm cmp sample trk_hi trk_lo cm_lo
 +         dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+         dum_n cmp_clk drv_en bias_en boost vdda vddh 0 sar_core
++         dum_n cmp_clk drv_en bias_en boost vdda vddd vddh vss sar_core
 

@@ -19,18 +19,12 @@ rvddl   vddl_s   vddl  1
 * Stimulus
 *-------------------------------------------------------------------------------
 * CLK rises at 31.25 ns + k * 62.5 ns. Reset ends before edge 1, so the three
-* conversions run from edge 11 to edge 59 (718.75 ns to 3718.75 ns). cmp
-* changes 1 ns after the falling edge ahead of each decision edge and spells
-* 700, 341 and 1000, MSB first.
+* conversions run from edge 11 to edge 59 (718.75 ns to 3718.75 ns). The
+* sine bench adds the source cmp_s, which spells its three codes.
 vclk    clk_s    0  pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
 vrst    rst_n_s  0  pwl(0 0 60n 0 60.1n {vdd})
 vpd     pd_s     0  0
 vrange  range_s  0  0
-vcmp    cmp_s    0  pwl(0n 0 1063.5n 0 1063.6n {vdd} 1126n {vdd} 1126.1n 0 1188.5n 0 1188.6n {vdd}
-+ 1251n {vdd} 1251.1n 0 1313.5n 0 1313.6n {vdd} 1563.5n {vdd} 1563.6n 0 2126n 0 2126.1n {vdd}
-+ 2188.5n {vdd} 2188.6n 0 2251n 0 2251.1n {vdd} 2313.5n {vdd} 2313.6n 0 2376n 0 2376.1n {vdd}
-+ 2438.5n {vdd} 2438.6n 0 2501n 0 2501.1n {vdd} 2563.5n {vdd} 2563.6n 0 2626n 0 2626.1n {vdd}
-+ 3376n {vdd} 3376.1n 0 3438.5n 0 3438.6n {vdd} 3501n {vdd} 3501.1n 0)
 
 xdrive_clk    clk        clk_s    vddl 0  sg13g2_buf_1
 xdrive_rst_n  rst_n      rst_n_s  vddl 0  sg13g2_buf_1

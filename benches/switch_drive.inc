@@ -1,8 +1,8 @@
 *-------------------------------------------------------------------------------
 * switch_drive.inc   group 9 drivers, phase lines and their switches
 *-------------------------------------------------------------------------------
-* Shared by switch_drive.sp and hv_stress.sp. The includes are relative to
-* benches/, where both decks lie.
+* The circuit of switch_drive.sp, kept apart so that scripts/gen_hv_stress.tcl
+* can read it without the measures. The includes are relative to benches/.
 
 .include sg13g2_stdcell.spice
 .include ../spice/supply_guard.spice
@@ -13,6 +13,7 @@
 .include ../spice/sw_cm.spice
 .include ../spice/sw_ref.spice
 .include ../spice/sw_top.spice
+.include ../spice/vcm_buffer.spice
 
 * supplies and references
 .param vref_p = 1.2
@@ -24,19 +25,20 @@ vvddd   vddd     0  {vdd}
 vvddh   vddh     0  {vddh}
 vvrefp  vrefp_s  0  {vref_p}
 vvrefn  vrefn_s  0  0
-vvcmb   vcmb_s   0  0.8
+vvcm    vcm_s    0  0.8
 vvinp   inp_s    0  {vin}
 vvinn   inn_s    0  0
 rrefp   vrefp_s  vrefp  5
 rrefn   vrefn_s  vrefn  5
+rvcm    vcm_s    vcm    10k
+cvcm    vcm      0      10p
+
+* inputs through 1 kOhm, with the pin and its wiring
+* VINN sits at 0 V, so the switch edges kick that pin below ground.
 rinp    inp_s    inp    1k
 rinn    inn_s    inn    1k
-
-* VCMB through the closed-loop output resistance of vcm_buffer and its 2 pF
-* output capacitor. The resistance is 7.3 kohm at typical, 8.4 kohm at
-* slow_cold and 6.6 kohm at fast_hot.
-rcmb    vcmb_s   vcmb   7.3k
-xccmb   vcmb     0      cap_cmim w=36.5u l=36.5u
+cpinp   inp      0      1p
+cpinn   inn      0      1p
 
 *-------------------------------------------------------------------------------
 * Requests from the logic
@@ -45,16 +47,24 @@ xccmb   vcmb     0      cap_cmim w=36.5u l=36.5u
 * 1 from 270, 320 and 370 ns. Power-down from 420 to 620 ns holds the VREFP
 * state, wake-up at 620 ns. Range A tracking starts from VREFN towards the top
 * of the input range, the largest step at the highest on-resistance.
+* sample closes sw_top 15 ns before each tracking phase and opens it 15 ns
+* before its end, as sar_ctrl does half a clock cycle ahead. The buffer bias
+* follows the driver supply.
 vtrk    trk_l    0  pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 70n 0 70.1n {vdd} 270n {vdd} 270.1n 0)
 vtrklo  trklo_l  0  pwl(0 0 70n 0 70.1n {vdd} 270n {vdd} 270.1n 0)
 vcm     cm_l     0  pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0)
+vsample smp_l    0  pwl(0 {vdd} 25n {vdd} 25.1n 0 55n 0 55.1n {vdd} 255n {vdd} 255.1n 0)
 vbit    bit_l    0  pwl(0 0 100n 0 100.1n {vdd} 320n {vdd} 320.1n 0 370n 0 370.1n {vdd})
 ven     en_l     0  pwl(0 {vdd} 420n {vdd} 420.1n 0 620n 0 620.1n {vdd})
 xbtrk   trk      trk_l    vddd 0  sg13g2_buf_1
 xbtrklo trk_lo   trklo_l  vddd 0  sg13g2_buf_1
 xbcm    cm       cm_l     vddd 0  sg13g2_buf_1
+xbsmp   sample   smp_l    vddd 0  sg13g2_buf_1
 xbbit   bit      bit_l    vddd 0  sg13g2_buf_1
 xben    drv_en   en_l     vddd 0  sg13g2_buf_1
+xbbias  bias_en  en_l     vddd 0  sg13g2_buf_1
+vboost  boost_l  0  0
+xbboost boost    boost_l  vddd 0  sg13g2_buf_1
 
 *-------------------------------------------------------------------------------
 * Drivers
@@ -64,6 +74,12 @@ xphase  trk trk_lo cm ref_en gin_hi ginb_hi gin_lo ginb_lo gcm_lo guard vdrv vdd
 xbbm    ref_en bit p_on p_off n_on n_off vdrv 0  bbm
 xlsp    p_on p_off g_p guard vddh 0  ls_hv
 xlsn    n_on n_off g_n guard vddh 0  ls_hv
+
+* VCM buffer and the sw_top drive, as in the core
+xbuffer vcm vcmb bias_en boost vdda 0  vcm_buffer
+xsample_inv sample_b sample   vdrv 0  sg13g2_inv_1
+xsample_buf sample_d sample   vdrv 0  sg13g2_buf_1
+xsample_ls  sample_d sample_b top_on guard vddh 0  ls_hv
 
 * the other ten decoders on the reference enable, the first for the lumped groups
 xref_load1 ref_en vss_l1 p1 pb1 n1 nb1 vdrv 0  bbm
@@ -96,6 +112,7 @@ xcw_gcm_lo   gcm_lo   0  cparasitic c=60f
 xcw_ref_en   ref_en   0  cparasitic c=40f
 xcw_p        g_p      0  cparasitic c=25f
 xcw_n        g_n      0  cparasitic c=25f
+xcw_top_on   top_on   0  cparasitic c=20f
 xcw_vcmb     vcmb     0  cparasitic c=100f
 xcw_top      top      0  cparasitic c=300f
 
@@ -105,8 +122,8 @@ xcw_top      top      0  cparasitic c=300f
 * Group 9 of each array has its own plate. Group 8 and the lower groups are
 * lumped per array, and their reference switches follow a decoder whose bit
 * stays low, so the P side goes to VREFN in the trials. Both arrays share one
-* top plate, which sw_top holds at VCMB for the whole run.
-xtop    top top vcmb vddh 0  sw_top
+* top plate.
+xtop    top top vcmb top_on 0  sw_top
 xls_pr  p1 pb1 gref_p guard vddh 0  ls_hv
 xls_nr  n1 nb1 gref_n guard vddh 0  ls_hv
 xcw_pr  gref_p   0  cparasitic c=25f

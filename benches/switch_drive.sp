@@ -1,6 +1,6 @@
 * switch drive of the 512 group and the phase lines
 *-------------------------------------------------------------------------------
-* switch_drive.sp   phase_drive, bbm, ls_hv and their switches
+* switch_drive.sp   switch drivers: delay, non-overlap and sg13_hv stress
 *-------------------------------------------------------------------------------
 .include switch_drive.inc
 
@@ -116,3 +116,12 @@
 .meas tran under_v min par('min(min(min(v(xbbm.p_free), v(xbbm.n_free)), min(v(xphase.ref_d), v(xphase.phase_d))), min(v(xphase.ref_late), v(xphase.phase_late)))') from=2n to=415n
 .meas tran slow_over_mv  param='over_v*1e3'
 .meas tran slow_under_mv param='-under_v*1e3'
+
+*-------------------------------------------------------------------------------
+* sg13_hv terminal voltages
+*-------------------------------------------------------------------------------
+* Largest voltage between two terminals of any sg13_hv device, each block
+* apart and all of them against VDDH (hv_over_vddh_v). The measures are typed
+* out by scripts/gen_hv_stress.tcl; make benches/hv_stress_measures.inc
+* rewrites them after a change of circuit.
+.include hv_stress_measures.inc

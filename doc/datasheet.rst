@@ -67,9 +67,35 @@ synthesised to sg13g2_stdcell.
    * - supply_guard
      - holds every switch off while VDDA is absent, and switches the driver
        supply off in power-down
+   * - decap
+     - decoupling of VDDH (88 pF), VDDA (44 pF) and VDDD (44 pF), sg13_hv
+       nmos with a damping rsil strip each
    * - sar_ctrl
      - sequencing, SAR register, range select, wake-up count and power-down
        entry
+
+The macro's area is estimated in the following table. Only the switches
+and the level shifter are drawn, so every figure is an estimate. The first
+three are those of "SAR ADC macro: architecture and budgets", section 5,
+and the decoupling's counts its four devices with their diffusion strips
+and spacing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Part
+     - Area (mm2)
+   * - DAC, both arrays
+     - 0.02
+   * - switches, drivers and level shifters
+     - 0.03
+   * - sar_ctrl
+     - 0.01
+   * - decoupling
+     - 0.05
+   * - macro
+     - 0.11
 
 The drawn cells are shown below (``make plots``, from the Magic scripts
 under ``layout/``).
@@ -252,9 +278,17 @@ of the specification. The passives follow the process corner.
 4.2 Sources of the figures
 --------------------------
 
-Every figure in this section comes from ``.ci/run`` on a clean clone of
-commit ab8022e, which ended SIGNOFF PASS on both configurations in 1280 s
-on eight cores. Its source is given beside it as one of the following.
+The rows of sections 4.3 to 4.5 come from ``.ci/run`` on a clean clone of
+commit 48f78dd, which exited 0 after 2404 s on eight cores, with SIGNOFF
+PASS on the drawn configuration and SIGNOFF OPEN on the macro's, whose only
+failing row (``hv_stress``) stands in ``signoff/pending``. The transistor
+runs take each supply and VSS through the package's resistance. The model's
+noise terms and linearity in section 4.4 and the plots come from the run
+of commit ab8022e and from
+``make plots`` on commit 286e93c, on the circuits before the comparator,
+level-shifter and supply changes; the model's SNDR rows themselves moved by at
+most 0.14 dB (range B at typical). Each figure's source is given beside it as one of the
+following.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +312,34 @@ on eight cores. Its source is given beside it as one of the following.
      - sar_ctrl after the stock OpenROAD flow, timed with OpenSTA on the
        slow and fast Liberty corners and the routed parasitics
 
+Two figures changed meaning in this revision, and the following table
+gives each with its size on the same circuits (``signoff sim
+signoff/sar_adc.toml BENCH --corner typical``, before the comparator,
+level-shifter and package changes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Now
+     - Change
+   * - SNDR of the 16-sample sine
+     - continuous codes (code less a half plus the residue of the final
+       code over the LSB step, each residue held to the record's one-LSB
+       window) against the pin input at the sampling instants, gain and
+       phase fitted
+     - 60.93 dB against 61.47 dB from the integer codes, commit 85df02f
+   * - model against transistors on the DC set
+     - continuous codes of both at the same points, to 0.01 LSB
+     - 0.68 LSB before the model's range B dummy was mended, 0.01 LSB
+       after, where the integer codes read 0 (commits 85df02f and 95e340e)
+
+The offset rows keep the code less 511.5, because the residue cancels the
+comparator's offset. The ``offset`` bench prints the continuous offset of
+the sampling and the array beside it, 0.05 to 0.13 LSB over two samples at
+typical where the codes read 0.5 and 1.5 LSB (commit 95e340e).
+
 4.3 Converter
 -------------
 
@@ -298,37 +360,37 @@ VDDD figure.
      - Source, bench
    * - SNDR, 16-sample sine at 7/16 of 1 MS/s, range A (dB)
      - at least 56
-     - 61.47
+     - 61.45
      -
      -
      - transistors, ``sine``
    * - Power at 1 MS/s (uW)
      - at most 250
-     - 98.5
+     - 112.7
      -
      -
      - transistors, ``sine``
    * - of which VDDA, VDDH, VREFP, VDDD (uW)
      -
      - 21.27, 38.05, 9.71, 29.47
+     - 21.26, 52.36, 9.62, 29.47
      -
      -
-     - transistors, ``sine``
    * - DC set within ideal, both ranges, range ends and major carries (LSB)
      - at most 2
      - 0
      - 0
-     - 0
+     - 1
      - transistors, ``dc_set``
    * - Gain ratio, range B to range A (0.75 from the netlist)
      - 0.74625 to 0.75375
-     - 0.750014
-     - 0.750006
-     - 0.750014
+     - 0.750009
+     - 0.750005
+     - 0.750018
      - transistors, ``gain``
    * - Untrimmed offset, range A and range B, mean minus and plus 3 sigma (LSB)
      - within 10
-     - -3.94 to 4.34
+     - -4.44 to 4.74
      -
      -
      - transistors, ``offset``
@@ -340,9 +402,9 @@ VDDD figure.
      - transistors, ``wakeup``
    * - Power-down current, analog, reference and VDDH rails (uA)
      - at most 1
-     - 0.0222
-     - 0.0095
-     - 0.0919
+     - 0.0224
+     - 0.0097
+     - 0.0883
      - transistors, ``powerdown``
    * - VCM buffer phase margin with its DAC load, worst of two loads (deg)
      - at least 60
@@ -352,9 +414,9 @@ VDDD figure.
      - transistors, ``vcm``
    * - Model against transistors on the DC set (LSB)
      - at most 1
-     - 0
-     - 0
-     - 0
+     - 0.02
+     - 0.01
+     - 0.10
      - model and transistors, ``dc_set``
 
 4.4 Model
@@ -382,21 +444,21 @@ not simulated. The model's rows are given in the following table.
      - Source, bench
    * - SNDR near Nyquist, range A (dB)
      - at least 56 (stretch 59)
-     - 58.96
-     - 59.19
-     - 58.82
+     - 58.95
+     - 59.16
+     - 58.91
      - model, ``model``
    * - SNDR near Nyquist, range B (dB)
      - at least 56 (stretch 59)
-     - 59.09
-     - 59.17
-     - 58.72
+     - 58.95
+     - 59.14
+     - 58.81
      - model, ``model``
    * - Comparator noise referred to the input, range A (mV rms)
      - at most 0.60
-     - 0.241
-     - 0.177
-     - 0.307
+     - 0.236
+     - 0.174
+     - 0.303
      - model, ``model``
    * - Comparator noise at its input, .noise estimate and hand value (uV rms)
      -
@@ -514,21 +576,21 @@ gates.
      - Source, bench
    * - Lowest top plate in the DC set (V)
      - at least -0.3
-     - -0.080
-     - -0.118
-     - -0.057
+     - -0.078
+     - -0.115
+     - -0.058
      - transistors, ``dc_set``
    * - Lowest top plate in the power-down entry (V)
      - at least -0.3
-     - -0.148
-     - -0.207
-     - -0.103
+     - -0.145
+     - -0.206
+     - -0.098
      - transistors, ``powerdown``
    * - VCMB at the first sample after wake-up against the settled value (mV)
      - within 5
-     - -0.034
-     - -0.349
-     - 0.069
+     - -0.044
+     - -0.367
+     - 0.068
      - transistors, ``wakeup``
    * - VCMB within 5 mV after power-down release (us)
      - at most 0.5
@@ -538,9 +600,9 @@ gates.
      - transistors, ``vcm``
    * - Comparator decision and SR latch at 0.25 LSB (ns)
      - at most 15
-     - 0.74
-     - 1.29
-     - 0.60
+     - 0.77
+     - 1.33
+     - 0.62
      - transistors, ``comparator``
    * - Comparator output follows the sign of 0.25 LSB
      - met
@@ -550,15 +612,15 @@ gates.
      - transistors, ``comparator``
    * - bbm and ls_hv delay to the switch gates, non-overlap included (ns)
      - at most 6
-     - 3.54
-     - 4.56
-     - 3.03
+     - 4.26
+     - 5.84
+     - 3.62
      - transistors, ``switch_drive``
    * - Non-overlap at the switch gates (ns)
      - at least 1
-     - 1.62
-     - 2.34
-     - 1.25
+     - 1.56
+     - 2.24
+     - 1.19
      - transistors, ``switch_drive``
    * - ls_hv latches hold without the driver supply, switches off without VDDA
      - met
@@ -586,10 +648,30 @@ gates.
      - extracted
    * - ls_hv delay (ns)
      - 4
-     - 1.27
-     - 1.38
-     - 1.21
+     - 1.90
+     - 2.60
+     - 1.70
      - extracted
+   * - Comparator threshold after eight equal against eight opposite
+       decisions (mV)
+     - at most 0.23
+     - 0.058
+     - 0.038
+     - 0.114
+     - transistors, ``comparator_memory``
+   * - Largest voltage across an sg13_hv device above VDDH (V), open
+     - at most 0.1
+     - 0.185
+     - 0.210
+     - 0.218
+     - transistors, extracted cells, ``switch_drive``
+   * - Swing of VDDH, VDDA and VDDD against VSS in the DC set, package
+       resistance (mV)
+     - at most 100, 60, 60
+     - 8.0, 3.6, 3.6
+     - 7.0, 3.1, 3.1
+     - 9.0, 4.1, 4.1
+     - transistors, ``dc_set``
 
 The on-resistance of one sw_in_16 against its input follows, from the
 model bench's sweep of the extracted cell at each corner (``make plots`` on
@@ -642,7 +724,7 @@ given.
 
 The worst setup path is a DAC output against the 1 ns that the trial
 timing budget gives sar_ctrl's clock to output, counted from the mean clock
-arrival at the registers (design notes, section 4.8).
+arrival at the registers (design notes, section 6.8).
 
 5. Integration
 ==============
@@ -670,13 +752,22 @@ The host must keep to the rules in the following table.
        1.6 V
    * - no input exceeds 0.3 V while VDDH is off
      - the input sources are on the VDDH domain, and the sw_in pmos
-       junctions would forward-bias into the unpowered rail
+       junctions forward-bias into the unpowered rail: an input at 1.6 V
+       drives 0.67 mA into VDDH at typical and 0.71 mA at fast_hot
+       (``make supply_order``, "sar_adc runs outside CI", section 4)
    * - VDDA and VDDD come from one rail
      - the power-down current and the levels between the logic and the
        drivers assume the two within 50 mV
    * - each input is driven through about 1 kOhm
      - tracking, kT/C and the input current in overload are worked with that
        source
+   * - each of VDDA, VDDD, VDDH and VSS reaches the macro through at most
+       2.5 nH and 0.65 Ohm of package and routing, and VREFP and VREFN are
+       decoupled by 100 pF to VSS at the macro
+     - the decoupling was sized, and the converter figures were run once,
+       with that package ("sar_adc design notes", sections 1.10 to 1.15);
+       CI runs the package's resistance, and ``make package`` the DC set
+       with its inductance. The bounce grows with the inductance
 
 5.2 Safe input
 --------------
@@ -750,23 +841,27 @@ design review: findings table", and every design failure with its fix in
 6.2 Open items
 --------------
 
-The following item is open after three recorded attempts and stands in
-``signoff/pending``. It is not a row of the specification.
+The following row is open after three recorded attempts and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 76
 
-   * - Item
+   * - Row
      - State
-   * - ``hv_ratings``
-     - with VDDH at 3.6 V the sg13_hv devices see up to 3.87 V from gate to
-       source or drain, above the 3.3 V for which the process states its
-       ratings, and the switches use 0.45 um and 0.4 um against the 0.6 um
-       and 0.5 um at which they are stated. Three changes were tried on the
-       schematic; a switch gate level that meets both the rating at 3.6 V
-       and the on-resistance rows at 3.0 V needs a regulated gate rail and
-       cascoded level shifters (design notes, section 2.9)
+   * - ``hv_stress``
+     - the largest voltage between two terminals of any sg13_hv device is
+       0.185, 0.210 and 0.218 V above VDDH at typical, slow_cold and
+       fast_hot against 0.1 V. With VINN at 0 V the sw_in channel charge
+       takes the floating bottom plates below ground when sw_in opens, and
+       the ls_hv input gates fall below ground in power-down (design notes,
+       sections 2.9, 2.14 and 2.15)
+
+The switch driver misses its 6 ns delay at the crossing of ss devices,
+85 C, 1.08 V and VDDH at 3.0 V, outside CI: 7.56 ns since ls_hv took the
+rated lengths and a held latch (design notes, section 2.16). It stands in
+``signoff/pending`` as ``crossing_switch_delay_slow_hot``.
 
 The stretch rows are missed: the wake-up takes 1.598 us against 1 us, and
 the model SNDR falls below 59 dB in range A at typical (58.96 dB) and in

@@ -216,8 +216,8 @@ test or run that covers it.
        mean square of the code error against the ideal codes of the
        sampled input, after the converter's gain and offset (design notes,
        4.3).
-     - ``sine`` bench (CI, typical) and tcltests ``sndr-*`` and
-       ``line-*`` of known answer.
+     - ``sine`` bench (CI, typical), since replaced by the continuous
+       codes of DR-27 and their tcltests.
    * - DR-15
      - The gain ratio lands on the integer-code ratio.
      - moderate
@@ -284,3 +284,178 @@ test or run that covers it.
        that still stops is rerun once with gear at reltol 1e-4, which the
        bench prints as ``reruns``.
      - The offset rows with all 20 samples (CI).
+
+4. Findings of the review of the signed-off design
+==================================================
+
+The design that first ended SIGNOFF PASS was read by two reviewers, one for
+the circuits and benches and one for the logic, its benches, the flow and
+the model. The following table gives each finding with its fix and the test
+or run that covers it. Where the part that covers a finding is not built
+yet, the table says so and names the section of the plan that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-24
+     - ls_hv's latch nodes are kicked past both rails by its input edges, so
+       sg13_hv devices see up to VDDH plus 0.26 V, and the rating was read
+       from the hv model-card warnings.
+     - serious
+     - ls_hv and the VDDH inverters of phase_drive at 0.6 um and 0.5 um with
+       the latch held by wider nmos (design notes, 2.13); the stress filed
+       by leaf block over every terminal pair; the old window withdrawn
+       (2.9). The row stays open after three recorded attempts: the sw_in
+       channel charge takes the floating bottom plates about 0.22 V below
+       ground as sw_in opens (2.14), and the ls_hv inputs fall to -0.21 V
+       in power-down (2.15).
+     - Own row ``hv_stress`` in the ``switch_drive`` run, every corner, on
+       the extracted cells (CI, listed in ``signoff/pending``), with the
+       delay and non-overlap rows in the same run; tcltests of the
+       generator in ``stress.test``.
+   * - DR-25
+     - The comparator's pair drains reset through the latch nmos, a tail
+       whose end follows the last decision.
+     - serious
+     - Two nmos followers from VDDA on the inverted clock and a transmission
+       gate that shorts the drains through the reset (design notes, 2.17);
+       the latch devices in the offset sigma, and the latch kept as cascodes
+       in a second noise estimate (2.21).
+     - Own row ``comparator_memory`` (CI, every corner), the ``comparator``
+       rows, ``make overrange_levels`` at fast_hot ("sar_adc runs outside
+       CI", section 3), and tcltests in ``threshold.test`` and
+       ``model_params.test``.
+   * - DR-26
+     - switch_drive feeds VCMB from a resistor with sw_top tied on, every
+       supply is ideal, VSS is the ideal node and the pins carry no
+       capacitance.
+     - moderate
+     - switch_drive drives VCMB from vcm_buffer with sw_top driven; every
+       supply and VSS reach the macro through a stated package and route
+       impedance, with the macro's decoupling block (design notes, 1.10 and
+       1.11); 1 pF on each input pin. CI runs the package's resistance
+       without its inductance, which doubled the CPU time and stopped a
+       run (1.15); the new stops at the comparator's decision are recorded
+       and not explained (1.16).
+     - The converter and block benches as rerun (CI), own rows on the DC
+       set's supply bounce, and ``make package`` for the DC set with the
+       inductance, outside CI.
+   * - DR-27
+     - The 16-sample sine figure counts integer code errors against ideal
+       codes of the sampled charge, so errors below an LSB and tracking
+       errors are invisible and one wrong code costs 4 to 5 dB.
+     - serious
+     - Continuous codes (code less a half plus the residue of the final
+       code over the LSB step) against the pin input at the sampling
+       instants, gain and phase fitted; each residue is held to the window
+       that the record's median sets, so a wrong decision keeps its error
+       (design notes, 4.5).
+     - ``sine`` (CI, typical), and the tcltests ``input-fit-*`` (ideal
+       record, a delay and gain error, a second harmonic of 1 LSB, an error
+       of 0.3 LSB, a doubled error, wrong lengths, a garbled value) and
+       ``window-*`` (a correct record, a code decided one high and one
+       low).
+   * - DR-28
+     - The model agreement compares integer codes at code centres, which
+       both read exactly.
+     - moderate
+     - Continuous codes of the transistors and of the model at the same
+       points, printed to 0.01 LSB. The comparison found the model sampling
+       range B on 769 units (design notes, 6.9), now mended.
+     - ``dc_set``'s ``model_diff_lsb`` (CI, every corner), and the
+       tcltests ``fractional``, ``record-fractions`` and
+       ``record-no-residue``.
+   * - DR-29
+     - The logic bench's tolerance lets a wrong last bit and a shifted
+       enable pass.
+     - serious
+     - Not built yet: the exact-code bench with a table of every output in
+       every cycle, and the three slips as faults (plan, section 6).
+     - Not built yet.
+   * - DR-30
+     - The reset test samples in a race and runs CLK through reset.
+     - serious
+     - Not built yet: CLK held during reset and the outputs watched
+       continuously (plan, section 6).
+     - Not built yet.
+   * - DR-31
+     - The comparator-clock gate is unchecked and the output slack counts
+       from the mean clock arrival.
+     - serious
+     - Not built yet: a named gating cell, outputs timed from the CLK pin,
+       an RC corner per Liberty corner (plan, section 6).
+     - Not built yet.
+   * - DR-32
+     - An input at VDDH overstresses the comparator and reads mid-scale.
+     - serious
+     - Not built yet: the overrange detector (plan, sections 2 and 4). The
+       datasheet states the safe input and that no detector flags an
+       overload.
+     - Not built yet.
+   * - DR-33
+     - Supply order: a reference current not traced, and inputs injecting
+       into an unpowered VDDH well.
+     - moderate
+     - Traced: no path between the references, the two arrays settling
+       into the power-down state at one edge. The input rule while VDDH is
+       off is a binding rule of the datasheet with its current (0.67 mA at
+       1.6 V, typical); no small change keeps the inputs off the well.
+     - ``make supply_order`` at typical, with the trace deck, recorded in
+       "sar_adc runs outside CI", section 4.
+
+5. Findings of the review of the plan for the modes
+===================================================
+
+The plan for the two modes beyond the specification was read by one
+reviewer with only the requirements and the plan. The following table
+gives each finding with its fix, or the reason for none, and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-34
+     - A high trip on each input misses the low side and the common mode.
+     - serious
+     - Not built yet: high, low and common-mode trips in ovr_detect (plan,
+       sections 2 and 4).
+     - Not built yet.
+   * - DR-35
+     - The detector's decision instant is not the end of the sample.
+     - serious
+     - Not built yet: the decision as sw_in opens, and the step case of the
+       overrange run (plan, section 4).
+     - Not built yet.
+   * - DR-36
+     - The sg13_hv rating taken as VDDH plus 0.1 V is disputed.
+     - answered, no change
+     - The switch domain is the thick-oxide device's operating supply, and
+       the full-swing devices take the rated lengths (DR-24).
+     - Own row ``hv_stress`` (CI, every corner, listed in
+       ``signoff/pending``).
+   * - DR-37
+     - A whole-LSB digital correction cannot bring the offset within
+       0.5 LSB.
+     - serious
+     - Not built yet: the comparator trim moved by each calibration
+       conversion (plan, sections 2 and 4).
+     - Not built yet.
+   * - DR-38
+     - The modes' transistor rows break the CI budget and the device count.
+     - serious
+     - Not built yet for the modes. ``.ci/run`` now prints the CPU time of
+       the whole run beside its wall time (plan, section 5).
+     - CI's CPU and wall time; each converter bench's CPU per simulated us.
+

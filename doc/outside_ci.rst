@@ -34,10 +34,9 @@ capacitance-only extraction.
    * - ``make supply_order``
      - ``sweeps/outside_ci.toml``
      - both supply orders with the inputs at 1.6 V
-   * - ``make hv_ratings``
-     - ``sweeps/hv_ratings.toml``
-     - the largest gate voltage of every sg13_hv device, and the switch gate
-       level that the on-resistance rows need (design notes, section 2.9)
+   * - ``make package``
+     - ``sweeps/outside_ci.toml``
+     - the DC set with the package inductance at every corner
    * - ``make plots``
      - ``signoff/sar_adc.toml``
      - the ``model`` and ``vcm`` benches at every corner, for the plots of
@@ -157,6 +156,11 @@ run gave a driver delay of 6.22 ns at slow_hot, which missed the row
      - 1, 1
      - 1, 1
      - 1, 1
+
+After ls_hv was given the rated lengths and a held latch (design notes,
+section 2.13), ``switch_drive`` at slow_hot gives a delay of 7.56 ns
+against 6 ns and a non-overlap of 2.70 ns. The other crossings were not
+rerun.
 
 The supply pairings of ``switch_drive`` and ``supply_guard`` follow.
 
@@ -317,11 +321,15 @@ the next code.
 
 These limits, of the comparator before the change of design notes, section
 2.12, fall short of the 1.75 V and 2.1 V that the architecture expected.
-After that change ``make overrange_levels`` converted 1.75 V in range A and
-2.1 V in range B on each input at fast_hot, with the other input at 0.8 V,
-on commit 477a3aa. The following table gives those four runs. Each passes:
-the input pair stays within 1.6 V and the next code is right. The largest
-voltage on the comparator is now across the SR latch, not the pair. The
+``make overrange_levels`` converted 1.75 V in range A and 2.1 V in range B
+on each input at fast_hot, with the other input at 0.8 V, on commit
+0500637, the comparator of design notes, section 2.17, whose pair drains
+are reset by nmos followers and equalized by a transmission gate. The
+following table gives those four runs. Each passes: the input pair stays
+within 1.6 V and the next code is right. The largest voltage on the
+comparator is across the SR latch (``xsrnp1``, drain to source), not the
+pair. The run of VINP in range A stopped once at 2.42 us with "timestep too
+small" on VDDA and passed on its rerun with gear at reltol 1e-4. The
 bisection and the cases at every corner were not rerun, so the limits in
 the table above stand as those of the earlier comparator, and the present
 limit is known only to lie above the levels below.
@@ -336,29 +344,33 @@ limit is known only to lie above the levels below.
      - Comparator, largest (V)
      - Input pair, largest (V)
    * - A, VINP at 1.75 V
-     - 912
+     - 911
      - 554
-     - -0.358
-     - 1.493
-     - 1.453
+     - -0.355
+     - 1.499
+     - 1.454
    * - A, VINN at 1.75 V
-     - 112
+     - 111
      - 554
-     - -0.330
-     - 1.485
-     - 1.453
+     - -0.329
+     - 1.491
+     - 1.448
    * - B, VINP at 2.1 V
-     - 917
+     - 918
      - 544
      - -0.329
-     - 1.496
-     - 1.473
+     - 1.490
+     - 1.469
    * - B, VINN at 2.1 V
      - 106
      - 544
      - -0.364
-     - 1.496
-     - 1.473
+     - 1.493
+     - 1.468
+
+The comparator of commit 477a3aa, with the drains reset through the latch
+nmos, gave the same codes within one (912, 112, 917 and 106) and an input
+pair within 1.453 V in range A and 1.473 V in range B.
 
 An input at
 VDDH pulls a top plate to -1.4 V to -1.9 V at the first trial, not the
@@ -397,11 +409,35 @@ a7cc187.
 
 The input current is the input back-driving the unpowered VDDH rail through
 the sw_in pmos junctions, which DR-6 expects, so no input may exceed 0.3 V
-while VDDH is off. No VREFP switch turned on in either order. In the VDDH
-first order the VREFP gates stayed at or below 0.5 mV while VDDA rose and
-the upper bound peaked, so that current did not pass through a pair of
-reference switches. Where it went was not traced. The previous record of
-this run, before the thin-oxide and finger changes, gave 35.7 and 26.0 uA.
+while VDDH is off. No VREFP switch turned on in either order.
+
+The upper bound of the VREFP to VREFN current was traced at typical on
+commit 95e340e (``signoff sim sweeps/outside_ci.toml supply_order --corner
+typical``, which now prints the lowest bottom plates and the reference
+charges, and a copy of its VDDH-first deck that saved the reference
+currents, the group 9, 8 and 2 gates and plates and the top plates). The
+current is no path between the references. As VDDA passes 0.88 V,
+supply_guard releases the level shifters and the power-down state is set in
+one step: the P array's VREFN switches close and VREFN takes 4.65 pC from
+its plates, which had tracked the 1.6 V input, with a peak of 2.16 mA. The
+N array's reference gates are swapped, so the same level shifters close its
+VREFP switches, and VREFP first takes 0.29 pC from the N plates and then
+returns 0.67 pC, with the 263.5 uA peak, once the falling top plates have
+pulled those plates 32 mV below VREFP. Every VREFP gate of the P array
+stayed within 23 mV of ground and every bottom plate above -0.073 V, so no
+VREFP switch of the P array conducted while a VREFN switch of the same
+plate did. The bound of the table takes the smaller of the two rails'
+currents at each instant, and both are large at once only because both
+arrays settle at the same edge. Nothing was changed. At typical the
+inputs then took 668.6 uA each while VDDH was missing, in both orders.
+
+The input current cannot be removed by a small change. The sw_in pmos is
+needed for a flat on-resistance up to 1.6 V, and its drain and source
+junctions forward-bias into its well whenever an input lies a diode drop
+above VDDH. A well on any other node would need a switched well supply
+that follows the higher of VDDH and the input. The rule that no input
+exceeds 0.3 V while VDDH is off stays a binding rule of the datasheet,
+with this current.
 
 5. Logic fault on the transistors
 =================================
@@ -416,3 +452,57 @@ lowest top plate during entry fell to -0.506 V, in the trials and at count
 ``powerdown_top_plate``, and the power-down current read 0.1028 uA. That
 run is not repeated in CI, because a fault entry on the ``powerdown`` bench
 would rerun it at every corner.
+
+6. Package inductance
+=====================
+
+CI runs the converter with the package's resistance and without its
+inductance (design notes, section 1.15). The runs with the whole package,
+2.5 nH and 0.65 ohm on each of VDDA, VDDD, VDDH and VSS, are given in the
+following table. They were made with ``signoff sim signoff/sar_adc.toml
+BENCH --corner CORNER`` on the circuits before the comparator and
+level-shifter changes (commit 36e2834 for the DC set at typical, 2a3351a
+for the rest), on a machine that ran about ten simulations on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figures
+     - CPU (s per simulated us)
+   * - ``dc_set``, typical
+     - every code right, error 0, lowest top plate -0.068 V; bounce of
+       VDDH, VDDA, VDDD and VSS 75.5, 30.0, 32.1 and 11.0 mV
+     - 103.4
+   * - ``dc_set``, slow_cold
+     - every code right, lowest top plate -0.112 V; bounce 65.9, 17.1,
+       21.7 and 9.4 mV
+     - 113.7
+   * - ``dc_set``, fast_hot
+     - every code right, lowest top plate -0.043 V; bounce 84.8, 45.7,
+       50.0 and 12.8 mV
+     - 98.1
+   * - ``powerdown``, typical, slow_cold, fast_hot
+     - 0.0221, 0.0095 and 0.0919 uA; lowest top plate -0.148, -0.207 and
+       -0.102 V
+     - 49.2, 58.6, 48.6
+   * - ``gain``, typical
+     - ratio 0.749996
+     - 98.9
+   * - ``wakeup``, typical
+     - 1.598 us, VCMB at the first sampling instant -0.047 mV
+     - 97.7
+   * - ``offset``, typical, 20 samples
+     - -4.23 to 4.53 LSB, no rerun
+     - 86.4 to 97.6
+   * - ``sine``, typical
+     - no SNDR: one of the four runs stopped (design notes, 1.14); the
+       other three gave 21.2 to 21.3 uW on VDDA, 37.6 to 38.0 uW on VDDH and
+       9.0 to 10.0 uW on VREFP
+     - 118
+
+On the merged circuits (commit c13fac9) the first DC-set run at slow_cold
+stopped at 2.105 us, and the same deck without the inductance ran through
+(design notes, section 1.15). ``make package`` was not run as a whole on
+the present circuits.
+

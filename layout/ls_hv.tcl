@@ -13,17 +13,17 @@ source layout/draw.tcl
 # Sizes from spice/ls_hv.spice
 #   device  type  w (um)  l (um)  ng
 set sizes {
-    xnin    n     3.0     0.45    1
-    xninb   n     3.0     0.45    1
-    xguard  n     1.0     0.45    1
-    xpa     p     0.3     1.0     1
-    xpab    p     0.3     1.0     1
-    xna     n     0.3     0.45    1
-    xnab    n     0.3     0.45    1
-    xp1     p     1.2     0.4     1
-    xn1     n     0.6     0.45    1
-    xpout   p     4.0     0.4     2
-    xnout   n     2.0     0.45    1
+    xnin    n     2.0     0.6     1
+    xninb   n     2.0     0.6     1
+    xguard  n     1.0     0.6     1
+    xpa     p     0.4     1.0     1
+    xpab    p     0.4     1.0     1
+    xna     n     1.5     0.6     1
+    xnab    n     1.5     0.6     1
+    xp1     p     1.5     0.5     1
+    xn1     n     0.8     0.6     1
+    xpout   p     5.0     0.5     2
+    xnout   n     2.7     0.6     1
 }
 
 # Columns, left to right

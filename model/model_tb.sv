@@ -5,8 +5,10 @@
 //             (differential peak, V) around +vcm, in range +range (0 A, 1 B)
 // +mode=dc    one conversion per line of +points ("range differential_input")
 // +mode=ramp  a differential ramp from -+span/2 to ++span/2 over +samples
-// Each conversion writes "index code held" to +out, where held is the
-// differential bottom-plate voltage at the sampling instant.
+// Each conversion writes "index code held residue step" to +out, where held
+// is the differential bottom-plate voltage at the sampling instant, residue
+// is top_n - top_p with the final code on the DAC and step is the top-plate
+// difference of one LSB.
 
 `timescale 1ns/1ps
 
@@ -123,9 +125,19 @@ module model_tb;
   //----------------------------------------------------------------------------
   // In dc mode the next point and range are set at the report, before the
   // next conversion tracks.
+  // The residue is read 25 ns after DRDY rises, late in the CLK-high phase
+  // that holds the final code on the DAC, before the dummies move.
+  real residue, step;
+
+  always @(posedge drdy) begin
+    #25;
+    residue = core.final_residue($realtime);
+    step    = core.lsb_step();
+  end
+
   always @(negedge clk)
     if (drdy) begin
-      if (index >= 0) $fdisplay(out, "%0d %0d %.9f", index, data, held);
+      if (index >= 0) $fdisplay(out, "%0d %0d %.9f %.9e %.9e", index, data, held, residue, step);
       index++;
       if (!sine && !ramp && index >= 0 && index < samples) range_sel = point_range[index] != 0;
       if (index >= samples) begin

@@ -261,11 +261,13 @@ module sar_analog (
   //----------------------------------------------------------------------------
   // A group joining the tracked ones shares its charge with them at once,
   // because one unit's sw_in time constant is a fraction of a nanosecond.
+  // The dummy follows the lower groups: the input in range A, VCMB in B.
   function automatic int wanted(input int side, input int g);
-    logic input_on;
-    input_on = (g >= 8) ? trk_hi : trk_lo;
+    logic upper, input_on;
+    upper    = g == 8 || g == 9;
+    input_on = upper ? trk_hi : trk_lo;
     if (input_on) return TRACK;
-    if (g < 8 && cm_lo) return COMMON;
+    if (!upper && cm_lo) return COMMON;
     if (!trk_hi && !trk_lo && !cm_lo) return REFERENCE;
     return FLOAT;
   endfunction
@@ -402,6 +404,17 @@ module sar_analog (
     held = v_track[PLUS] - v_track[MINUS];
     top_closed = 1'b0;
   endtask
+
+  // Residue after the last trial, read by the record bench as the transistor
+  // benches read it: top_n - top_p with the final code on the DAC, and the
+  // top-plate difference that one LSB makes, from group 7 as there.
+  function automatic real final_residue(input real now);
+    return top(MINUS, now) - top(PLUS, now);
+  endfunction
+
+  function automatic real lsb_step();
+    return (vrefp - vrefn) * (c_group[PLUS][7] / c_total[PLUS] + c_group[MINUS][7] / c_total[MINUS]) / 128.0;
+  endfunction
 
   //----------------------------------------------------------------------------
   // Events

@@ -27,7 +27,9 @@ proc converter::read_file {path} {
 
 # Run folder with its own .spiceinit, since ngspice reads it from the folder
 # it starts in, and the harness with the project root filled in.
-proc converter::setup {} {
+# The package inductance is 0 in every bench of CI and 2.5 nH a pin where
+# the bench asks for the whole package.
+proc converter::setup {{package 0}} {
     variable root
     variable dir
     global env
@@ -40,7 +42,9 @@ proc converter::setup {} {
     if {![string is double -strict $delta]} {
         error "converter: vddd_delta '$delta' is not a number"
     }
-    set harness [string map [list \$ROOT $root \$VDDD_DELTA $delta] [read_file [file join $root benches converter.inc]]]
+    set inductance [expr {$package ? "2.5n" : "0"}]
+    set harness [string map [list \$ROOT $root \$VDDD_DELTA $delta \$PACKAGE_L $inductance] \
+        [read_file [file join $root benches converter.inc]]]
     write_file [file join $dir converter.inc] $harness
 }
 
@@ -131,15 +135,6 @@ proc converter::run {names {urgent {}}} {
     return $result
 }
 
-# Codes of a run's wrdata of drdy and data9 .. data0, read 20 ns after each
-# DRDY edge
-proc converter::codes {name} {
-    variable dir
-    global env
-    set rows [measure::read_table [file join $dir ${name}_codes.txt] 22]
-    measure::strobe_codes $rows 0 1 {3 5 7 9 11 13 15 17 19 21} [expr {$env(SIGNOFF_VDD) / 2.0}] 20e-9
-}
-
 # Conversion records of a run's wrdata of drdy, data9 .. data0, top_p and
 # top_n: the code 20 ns after each DRDY edge, the residue top_n - top_p 25 ns
 # after it, late in the CLK-high phase that holds the final code on the DAC,
@@ -199,6 +194,30 @@ proc converter::record {name stop} {
         "run" \
         "wrdata ${name}_codes.txt $vectors" \
         ".endc"] \n]
+}
+
+# PWL of a comparator output that spells codes, MSB first, one conversion
+# every 16 CLK periods. The bit of trial j of conversion c is set at
+# first + (16 c + j) period, in ns, and held until the next trial.
+proc converter::comparator_pattern {codes first period} {
+    set points [list 0n 0]
+    set level 0
+    foreach code $codes conversion [lsearch -all $codes *] {
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            error "converter: '$code' is not a 10-bit code"
+        }
+        for {set trial 0} {$trial < 10} {incr trial} {
+            set bit [expr {($code >> (9 - $trial)) & 1}]
+            if {$bit == $level} {
+                continue
+            }
+            set time [expr {$first + (16 * $conversion + $trial) * $period}]
+            lappend points [format %gn $time] [expr {$level ? "{vdd}" : 0}]
+            lappend points [format %gn [expr {$time + 0.1}]] [expr {$bit ? "{vdd}" : 0}]
+            set level $bit
+        }
+    }
+    return "pwl([join $points])"
 }
 
 # CPU seconds of the ngspice child, from the second line of the shell's

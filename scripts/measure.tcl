@@ -156,71 +156,62 @@ proc measure::determinant3 {a b c} {
     expr {$a0 * ($b1 * $c2 - $b2 * $c1) - $a1 * ($b0 * $c2 - $b2 * $c0) + $a2 * ($b0 * $c1 - $b1 * $c0)}
 }
 
-# Values of the sine fitted to a record, sample by sample.
-proc measure::fitted_values {samples cyclesPerSample} {
-    set fit [sine_fit $samples $cyclesPerSample]
-    set omega [expr {2.0 * acos(-1) * $cyclesPerSample}]
-    set values {}
-    for {set n 0} {$n < [llength $samples]} {incr n} {
-        lappend values [expr {[dict get $fit offset] + [dict get $fit amplitude] * cos($omega * $n + [dict get $fit phase])}]
+# SNDR in dB of a short record of continuous codes against the converter's
+# own input. inputs holds the pin input at each sampling instant and slopes
+# its rate of change there over the angular frequency, both in codes. The
+# codes are fitted as gain x input + quadrature x slope + offset, which for a
+# sine is a gain and a phase, so a delay or a linear tracking loss costs
+# nothing while whatever the fit leaves counts as noise and distortion. The
+# signal power is that of the fitted part, and the noise is the
+# quantisation power of one LSB plus the mean square of what is left.
+# Returns a dict of sndr_db, gain, phase (rad) and error_rms (LSB).
+proc measure::input_fit_sndr {fractions inputs slopes} {
+    set count [llength $fractions]
+    if {$count != [llength $inputs] || $count != [llength $slopes]} {
+        error "measure: [llength $fractions] codes against [llength $inputs] inputs and [llength $slopes] slopes"
     }
-    return $values
-}
+    if {$count < 4} {
+        error "measure: an input fit needs at least 4 samples, got $count"
+    }
 
-# Least-squares gain and offset of ys against xs, as a list.
-proc measure::linear_fit {xs ys} {
-    set count [llength $xs]
-    if {$count != [llength $ys] || $count < 2} {
-        error "measure: a line fit needs two or more pairs, got $count and [llength $ys] values"
-    }
-    set sumX 0.0
-    set sumY 0.0
-    set sumXX 0.0
-    set sumXY 0.0
-    foreach x $xs y $ys {
-        foreach value [list $x $y] {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "measure: '$value' is not a number"
+    # Normal equations
+    set matrix {{0 0 0} {0 0 0} {0 0 0}}
+    set vector {0 0 0}
+    foreach value $fractions input $inputs slope $slopes {
+        foreach number [list $value $input $slope] {
+            if {![string is double -strict $number] || [regexp -nocase {nan|inf} $number]} {
+                error "measure: '$number' is not a number"
             }
         }
-        set sumX  [expr {$sumX + $x}]
-        set sumY  [expr {$sumY + $y}]
-        set sumXX [expr {$sumXX + $x * $x}]
-        set sumXY [expr {$sumXY + $x * $y}]
-    }
-    set spread [expr {$count * $sumXX - $sumX * $sumX}]
-    if {$spread <= 1e-12 * $count * $sumXX} {
-        error "measure: the xs do not spread, so no gain can be fitted"
-    }
-    set gain [expr {($count * $sumXY - $sumX * $sumY) / $spread}]
-    list $gain [expr {($sumY - $gain * $sumX) / $count}]
-}
-
-# SNDR in dB of a short coherent record of codes. The signal power is that of
-# the sine fitted to the codes, and the noise is the quantisation power of one
-# LSB plus the mean square of each code against the ideal code of the same
-# input, so the figure does not depend on where a short record happens to
-# hit the steps. The mean of the code error is an offset, not noise, and is
-# left out.
-proc measure::sndr_db {codes ideals cyclesPerSample} {
-    if {[llength $codes] != [llength $ideals]} {
-        error "measure: [llength $codes] codes against [llength $ideals] ideal codes"
-    }
-    set fit [sine_fit $codes $cyclesPerSample]
-    set errors {}
-    foreach code $codes ideal $ideals {
-        if {![string is double -strict $ideal] || [regexp -nocase {nan|inf} $ideal]} {
-            error "measure: ideal code '$ideal' is not a number"
+        set row [list $input $slope 1.0]
+        for {set i 0} {$i < 3} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $value}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
         }
-        lappend errors [expr {$code - $ideal}]
     }
-    set mean [expr {[tcl::mathop::+ {*}$errors] / double([llength $errors])}]
+    lassign [solve3 $matrix $vector] gain quadrature offset
+
+    # Signal and what the fit leaves
+    set signal {}
     set sumSquares 0.0
-    foreach error $errors {
-        set sumSquares [expr {$sumSquares + ($error - $mean) ** 2}]
+    foreach value $fractions input $inputs slope $slopes {
+        set part [expr {$gain * $input + $quadrature * $slope}]
+        lappend signal $part
+        set sumSquares [expr {$sumSquares + ($value - $part - $offset) ** 2}]
     }
-    set noise [expr {1.0 / 12.0 + $sumSquares / [llength $errors]}]
-    expr {10.0 * log10([dict get $fit amplitude] ** 2 / 2.0 / $noise)}
+    set mean [expr {[tcl::mathop::+ {*}$signal] / double($count)}]
+    set power 0.0
+    foreach part $signal {
+        set power [expr {$power + ($part - $mean) ** 2 / $count}]
+    }
+    set noise [expr {1.0 / 12.0 + $sumSquares / $count}]
+    return [dict create \
+        sndr_db   [expr {10.0 * log10($power / $noise)}] \
+        gain      [expr {hypot($gain, $quadrature)}] \
+        phase     [expr {atan2($quadrature, $gain)}] \
+        error_rms [expr {sqrt($sumSquares / $count)}]]
 }
 
 #-------------------------------------------------------------------------------
@@ -274,14 +265,49 @@ proc measure::worst {values} {
     return $chosen
 }
 
-# Code with the analog residue added. residue is top_n - top_p after the final
-# trial, which is positive when the input lies above the DAC, and step is the
-# top-plate difference that one LSB of DAC makes.
+# Continuous code from the final code and its residue, on the scale of
+# ideal_code. residue is top_n - top_p with the final code on the DAC, which
+# is positive when the input lies above the DAC, and step is the top-plate
+# difference that one LSB of DAC makes. The DAC of code k sits on the
+# threshold below k, half an LSB under the code's centre.
 proc measure::fractional_code {code residue step} {
     if {$step <= 0} {
         error "measure: the LSB step must be positive, got $step"
     }
-    expr {$code + $residue / $step}
+    expr {$code - 0.5 + $residue / $step}
+}
+
+# Continuous codes of a record whose conversions share one comparator. A
+# correct search ends with each residue inside the same one-LSB window, set
+# by the comparator's offset. Code plus residue rebuilds the input whatever
+# the search decided, so a wrong decision would vanish from it: each
+# fraction is held to the window around the record's median, and a code
+# that a wrong decision moved keeps that error. fractions are the residues
+# over the LSB step.
+proc measure::window_codes {codes fractions} {
+    if {[llength $codes] != [llength $fractions] || [llength $codes] == 0} {
+        error "measure: [llength $codes] codes against [llength $fractions] residues"
+    }
+    foreach value [concat $codes $fractions] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    set sorted [lsort -real $fractions]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        set median [lindex $sorted $middle]
+    } else {
+        set median [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+    }
+    set low [expr {$median - 0.5}]
+    set result {}
+    foreach code $codes fraction $fractions {
+        set held [expr {min($low + 1.0, max($low, $fraction))}]
+        lappend result [expr {$code - 0.5 + $held - $low}]
+    }
+    return $result
 }
 
 # Top-plate difference of one DAC LSB from the change at a trial edge. The
@@ -388,9 +414,8 @@ proc measure::interpolate {rows timeColumn column time} {
     error "measure: time $time lies beyond the record"
 }
 
-# Offset of the converter in LSB: the code of a zero input less the ideal
-# continuous code of zero. The residue is not added back, because it carries
-# the comparator offset that the code shows and would cancel it.
+# Offset in LSB of the code, or the continuous code, of a zero input: its
+# distance from the ideal continuous code of zero.
 proc measure::zero_offset {code range} {
     code_error $code 0.0 $range
 }

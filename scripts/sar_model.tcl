@@ -105,8 +105,9 @@ proc sar_model::run_all {dir image runs} {
     return $records
 }
 
-# A record: one "index code held" line per conversion, then "top_min V".
-# Returns a dict of codes, held and top_min.
+# A record: one "index code held residue step" line per conversion, then
+# "top_min V". Returns a dict of codes, held, fractions (the code with its
+# residue, as measure::fractional_code) and top_min.
 proc sar_model::read_record {path} {
     if {![file exists $path]} {
         error "sar_model: no record $path"
@@ -114,17 +115,20 @@ proc sar_model::read_record {path} {
     set text [measure::read_text $path]
     set codes {}
     set held {}
+    set fractions {}
     set topMin ""
     foreach line [split [string trim $text] \n] {
         if {[regexp {^top_min\s+(\S+)$} $line -> value] && [string is double -strict $value]} {
             set topMin $value
-        } elseif {[regexp {^(\d+)\s+(\d+)\s+(\S+)$} $line -> index code value]
-                  && [string is double -strict $value] && $index == [llength $codes]} {
+        } elseif {[regexp {^(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> index code value residue step]
+                  && [string is double -strict $value] && [string is double -strict $residue]
+                  && [string is double -strict $step] && $index == [llength $codes]} {
             if {$code > 1023} {
                 error "sar_model: code $code out of range in $path"
             }
             lappend codes $code
             lappend held $value
+            lappend fractions [measure::fractional_code $code $residue $step]
         } else {
             error "sar_model: unreadable line '$line' in $path"
         }
@@ -132,7 +136,7 @@ proc sar_model::read_record {path} {
     if {$topMin eq "" || [llength $codes] == 0} {
         error "sar_model: $path is incomplete"
     }
-    return [dict create codes $codes held $held top_min $topMin]
+    return [dict create codes $codes held $held fractions $fractions top_min $topMin]
 }
 
 #-------------------------------------------------------------------------------

@@ -99,10 +99,11 @@ proc stress::read_netlist {paths} {
 # Flattening
 #-------------------------------------------------------------------------------
 
-# Thin-oxide devices under the top level, each as its hierarchical name and
-# its drain, gate, source and bulk nets named as ngspice names them. A
-# subcircuit that is neither defined nor a kit device is an error, so that a
-# missing file cannot hide devices.
+# Thin-oxide devices under the top level, each as its hierarchical name, its
+# drain, gate, source and bulk nets named as ngspice names them, and the
+# subcircuit that holds it ({} at the top level). A subcircuit that is neither
+# defined nor a kit device is an error, so that a missing file cannot hide
+# devices.
 proc stress::devices {netlist} {
     set found {}
     walk $netlist {} {} {} found
@@ -126,7 +127,7 @@ proc stress::walk {netlist cell prefix portMap foundName} {
             if {[llength $nets] != 4} {
                 error "stress: $prefix$name has [llength $nets] terminals, expected 4"
             }
-            lappend found [list $prefix$name $nets]
+            lappend found [list $prefix$name $nets $cell]
         } elseif {[dict exists $netlist $model]} {
             set ports [dict get $netlist $model ports]
             if {[llength $ports] != [llength $nets]} {
@@ -205,6 +206,16 @@ proc stress::vector {net} {
     expr {$net eq "0" ? "0" : "v($net)"}
 }
 
+# Magnitude of the voltage between the two nets of a pair, as an ngspice
+# expression; ground is net 0
+proc stress::difference {pair} {
+    lassign $pair first second
+    if {$first eq "0"} {
+        return "abs([vector $second])"
+    }
+    return "abs([vector $first]-[vector $second])"
+}
+
 # ngspice control lines that measure the largest voltage of each pair from
 # a time in seconds to the end of the run, printed as pair_INDEX = value
 # at= time. One scratch vector is reused, so memory does not grow with the
@@ -216,15 +227,72 @@ proc stress::control_lines {pairs from} {
     set lines {}
     set index 0
     foreach pair $pairs {
-        lassign $pair first second
-        if {$first eq "0"} {
-            lappend lines "let stress = abs([vector $second])"
-        } else {
-            lappend lines "let stress = abs([vector $first] - [vector $second])"
-        }
+        lappend lines "let stress = [difference $pair]"
         lappend lines "meas tran pair_$index max stress from=$from"
         incr index
     }
+    return $lines
+}
+
+#-------------------------------------------------------------------------------
+# Measures by leaf block
+#-------------------------------------------------------------------------------
+
+# Distinct net pairs over every two terminals of each device, filed under the
+# subcircuit that holds the device (top for the top level), as a dict of
+# block to sorted pairs
+proc stress::block_pairs {devices} {
+    set found [dict create]
+    foreach device $devices {
+        lassign $device name nets cell
+        if {$cell eq ""} {
+            set cell top
+        }
+        foreach pair [device_pairs $nets] {
+            dict set found $cell [lrange $pair 1 2] 1
+        }
+    }
+    set blocks [dict create]
+    foreach block [lsort [dict keys $found]] {
+        dict set blocks $block [lsort [dict keys [dict get $found $block]]]
+    }
+    return $blocks
+}
+
+# Balanced tree of two-argument max, the form ngspice's max takes
+proc stress::max_tree {terms} {
+    if {[llength $terms] == 0} {
+        error "stress: no terms to take the largest of"
+    }
+    while {[llength $terms] > 1} {
+        set next {}
+        foreach {a b} $terms {
+            lappend next [expr {$b eq "" ? $a : "max($a, $b)"}]
+        }
+        set terms $next
+    }
+    lindex $terms 0
+}
+
+# Deck lines that measure the largest pair voltage of each block from a time
+# in seconds to the end of the run (BLOCK_stress_v), the largest of all
+# (hv_max_v) and how far that lies above the parameter vddh (hv_over_vddh_v)
+proc stress::measure_lines {blocks from} {
+    if {![string is double -strict $from] || $from < 0} {
+        error "stress: '$from' is not a start time"
+    }
+    set lines {}
+    set names {}
+    dict for {block pairs} $blocks {
+        set terms {}
+        foreach pair $pairs {
+            lappend terms [difference $pair]
+        }
+        lappend names ${block}_stress_v
+        lappend lines ".meas tran ${block}_stress_v max par('[max_tree $terms]') from=$from"
+    }
+    lappend lines ".meas tran hv_max_v param='[max_tree $names]'"
+    lappend lines ".meas tran hv_over_vddh_v param='hv_max_v - vddh'"
     return $lines
 }
 

@@ -15,7 +15,10 @@ proc supply::ramp {window level} {
 # Harness text with VDDA and VDDD on one ramp and VDDH on another, each to
 # the level that the harness gave it. Every one of the three sources must be
 # found, or the run would keep a fixed rail.
+# The harness's initial conditions are dropped. A power-up run starts from
+# its operating point, where .ic would hold the rails up against the ramps.
 proc supply::ramped_harness {harness analog high} {
+    regsub -all -line {^\.ic\s.*\n(\+.*\n)*} $harness "" harness
     set count 0
     foreach {source node window} [list vvdda vdda_s $analog vvddd vddd_s $analog vvddh vddh_s $high] {
         set pattern [format {^(%s\s+%s\s+0\s+)(\{[^\}]*\})\s*$} $source $node]

@@ -20,15 +20,22 @@ xlatpp lp   ln   vdda vdda sg13_lv_pmos w=2u    l=0.13u ng=2  ad=0.68p  as=0.68p
 xlatpn ln   lp   vdda vdda sg13_lv_pmos w=2u    l=0.13u ng=2  ad=0.68p  as=0.68p  pd=2.68u  ps=2.68u
 
 * precharge
-* The pair drains are not precharged to VDDA. They reset through the latch
-* nmos to about a threshold below VDDA, so a top plate that an overload
-* drives below ground keeps the input pair within 1.6 V of thin oxide. The
-* latch node that lost the last decision was already high, so its side
-* starts to reset first. xeqx shorts the drains through the reset to remove
-* that memory.
+* The pair drains are not precharged to VDDA. Two nmos followers from VDDA
+* reset them to about a threshold below VDDA, so a top plate that an overload
+* drives below ground keeps the input pair within 1.6 V of thin oxide. A
+* large residue leaves one drain near that level and takes the other to the
+* tail, and the followers alone end on their subthreshold tails apart, so a
+* transmission gate shorts the two drains through the reset.
 xprelp lp   clk  vdda vdda sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; resets within a few ns
 xpreln ln   clk  vdda vdda sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-xeqx   xp   clk  xn   vdda sg13_lv_pmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; same size as the precharge it replaces
+xprexp vdda clkb xp   vss  sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   ; the end of the rise is subthreshold at any width
+xprexn vdda clkb xn   vss  sg13_lv_nmos w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xeqn   xp   clkb xn   vss  sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   ; 2 um keeps the memory at fast_hot under half its row
+xeqp   xp   clk  xn   vdda sg13_lv_pmos w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   ; conducts near the reset level, where the nmos is weak
+
+* clock inverter
+xclkbp clkb clk  vdda vdda sg13_lv_pmos w=0.6u  l=0.13u ng=1  ad=0.204p as=0.204p pd=1.88u  ps=1.88u   ; drives 4 um of nmos gate
+xclkbn clkb clk  vss  vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1  ad=0.136p as=0.136p pd=1.48u  ps=1.48u
 
 * output buffers
 * The SR latch gates load lp and ln differently depending on the held state,

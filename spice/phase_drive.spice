@@ -87,9 +87,9 @@ xls_lo    lo_on      lo_off    gin_lo    guard     vddh      vss       ls_hv
 xls_cm    cm_on      cm_off    gcm_lo    guard     vddh      vss       ls_hv
 
 * pmos lines of the input transmission gates
-xphib     ginb_hi    gin_hi    vddh      vddh  sg13_hv_pmos w=10u    l=0.4u   ng=2   ad=2.55p   as=2.55p   pd=16.02u   ps=16.02u  ; six sw_in_16 pmos gates and the route
-xnhib     ginb_hi    gin_hi    vss       vss   sg13_hv_nmos w=5u     l=0.45u  ng=1   ad=1.7p    as=1.7p    pd=10.68u   ps=10.68u  ; half the pmos width, the input swing is symmetric
-xplob     ginb_lo    gin_lo    vddh      vddh  sg13_hv_pmos w=5u     l=0.4u   ng=1   ad=1.7p    as=1.7p    pd=10.68u   ps=10.68u  ; the lower groups' 39 um of pmos gate and the route
-xnlob     ginb_lo    gin_lo    vss       vss   sg13_hv_nmos w=2.5u   l=0.45u  ng=1   ad=0.85p   as=0.85p   pd=5.68u    ps=5.68u
+xphib     ginb_hi    gin_hi    vddh      vddh  sg13_hv_pmos w=12.5u  l=0.5u   ng=2   ad=3.1875p as=3.1875p pd=19.77u   ps=19.77u  ; six sw_in_16 pmos gates and the route
+xnhib     ginb_hi    gin_hi    vss       vss   sg13_hv_nmos w=6.7u   l=0.6u   ng=1   ad=2.278p  as=2.278p  pd=14.08u   ps=14.08u  ; half the pmos width, the input swing is symmetric
+xplob     ginb_lo    gin_lo    vddh      vddh  sg13_hv_pmos w=6.3u   l=0.5u   ng=1   ad=2.142p  as=2.142p  pd=13.28u   ps=13.28u  ; the lower groups' 39 um of pmos gate and the route
+xnlob     ginb_lo    gin_lo    vss       vss   sg13_hv_nmos w=3.4u   l=0.6u   ng=1   ad=1.156p  as=1.156p  pd=7.48u    ps=7.48u
 
 .ends phase_drive

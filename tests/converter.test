@@ -12,6 +12,22 @@ set converter::dir $cases
 set log [converter::read_file [file join $cases run_log.txt]]
 
 #-------------------------------------------------------------------------------
+# Comparator pattern of the synthesised-logic run
+#-------------------------------------------------------------------------------
+
+test pattern-known {700, 341 and 1000 give the transitions of their bits} -body {
+    converter::comparator_pattern {700 341 1000} 1063.5 62.5
+} -result {pwl(0n 0 1063.5n 0 1063.6n {vdd} 1126n {vdd} 1126.1n 0 1188.5n 0 1188.6n {vdd} 1251n {vdd} 1251.1n 0 1313.5n 0 1313.6n {vdd} 1563.5n {vdd} 1563.6n 0 2126n 0 2126.1n {vdd} 2188.5n {vdd} 2188.6n 0 2251n 0 2251.1n {vdd} 2313.5n {vdd} 2313.6n 0 2376n 0 2376.1n {vdd} 2438.5n {vdd} 2438.6n 0 2501n 0 2501.1n {vdd} 2563.5n {vdd} 2563.6n 0 2626n 0 2626.1n {vdd} 3376n {vdd} 3376.1n 0 3438.5n 0 3438.6n {vdd} 3501n {vdd} 3501.1n 0)}
+
+test pattern-order {the MSB comes first} -body {
+    list [converter::comparator_pattern {512} 100 10] [converter::comparator_pattern {1} 100 10]
+} -result {{pwl(0n 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0)} {pwl(0n 0 190n 0 190.1n {vdd})}}
+
+test pattern-range {a code beyond 10 bits fails} -body {
+    converter::comparator_pattern {700 1024} 1063.5 62.5
+} -returnCodes error -match glob -result {*not a 10-bit code*}
+
+#-------------------------------------------------------------------------------
 # CPU time from the shell's times
 #-------------------------------------------------------------------------------
 

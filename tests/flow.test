@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. scripts flow.tcl]
+source [file join $here .. benches flow.tcl]
 set cases [file join $here cases]
 
 set setup [measure::read_text [file join $cases flow_setup_slow.rpt]]

@@ -35,91 +35,69 @@ test fit-sign {a negative phase keeps its sign} -body {
     format %.4f [dict get $fit phase]
 } -result {-0.7000}
 
-# A -0.5 dBFS sine of 483.3 LSB amplitude at 7/16 of the sample rate
-proc ideal_record {phase} {
-    set codes {}
-    foreach value [record 483.3 [expr {7.0 / 16}] 511.5 $phase 16] {
-        lappend codes [expr {min(1023, max(0, round($value)))}]
-    }
-    return $codes
+# Pin input of a -0.5 dBFS sine of 483.3 LSB amplitude at 7/16 of the
+# sample rate, in codes, and its slope over the angular frequency
+proc pin_record {phase} {
+    set inputs [record 483.3 [expr {7.0 / 16}] 511.5 $phase 16]
+    set slopes [record 483.3 [expr {7.0 / 16}] 0.0 [expr {$phase + acos(-1) / 2}] 16]
+    list $inputs $slopes
 }
 
-test sndr-ideal {an ideal quantiser reads 61.5 dB whatever the record phase} -body {
-    set out {}
-    foreach phase {0.0 0.37 1.1} {
-        set codes [ideal_record $phase]
-        lappend out [expr {abs([measure::sndr_db $codes $codes [expr {7.0 / 16}]] - 61.46) < 0.03}]
-    }
-    return $out
-} -result {1 1 1}
+test input-fit-ideal {codes equal to the pin input read the quantisation floor of 61.47 dB} -body {
+    lassign [pin_record 0.37] inputs slopes
+    set fit [measure::input_fit_sndr $inputs $inputs $slopes]
+    list [format %.2f [dict get $fit sndr_db]] [format %.4f [dict get $fit gain]] [format %.1e [dict get $fit error_rms]]
+} -result {61.47 1.0000 0.0e+00}
 
-test sndr-known-error {one LSB of alternating code error gives 50.32 dB} -body {
-    # 10 log10(483.3^2 / 2 / (1/12 + 1)); the alternating error is orthogonal
-    # to the sine at 7/16, so the fitted amplitude stays 483.3 within rounding.
-    set ideals [ideal_record 0.37]
+test input-fit-delay {a delay and a gain error are given back and add no error} -body {
+    # Codes of the input 0.05 rad later, at 0.99 of its size, so the signal
+    # and the figure fall by 0.09 dB
+    lassign [pin_record 0.37] inputs slopes
+    set codes [record [expr {0.99 * 483.3}] [expr {7.0 / 16}] 511.0 0.42 16]
+    set fit [measure::input_fit_sndr $codes $inputs $slopes]
+    list [format %.2f [dict get $fit sndr_db]] [format %.4f [dict get $fit gain]] [format %.4f [dict get $fit phase]]
+} -result {61.38 0.9900 0.0500}
+
+test input-fit-tracking {a second harmonic of 1 LSB is counted in full} -body {
+    # 10 log10(483.3^2 / 2 / (1/12 + 1/2)) = 53.01 dB
+    lassign [pin_record 0.37] inputs slopes
+    set harmonic [record 1.0 [expr {14.0 / 16}] 0.0 0.2 16]
+    set codes [lmap input $inputs error $harmonic {expr {$input + $error}}]
+    set fit [measure::input_fit_sndr $codes $inputs $slopes]
+    list [format %.2f [dict get $fit sndr_db]] [format %.3f [dict get $fit error_rms]]
+} -result {53.01 0.707}
+
+test input-fit-fraction {an error of 0.3 LSB, below one code, is counted} -body {
+    # 10 log10(483.3^2 / 2 / (1/12 + 0.09)) = 58.29 dB
+    lassign [pin_record 0.37] inputs slopes
     set codes {}
-    foreach ideal $ideals sign {1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1} {
-        lappend codes [expr {$ideal + $sign}]
+    foreach input $inputs sign {1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1} {
+        lappend codes [expr {$input + 0.3 * $sign}]
     }
-    format %.1f [measure::sndr_db $codes $ideals [expr {7.0 / 16}]]
-} -result 50.3
+    format %.2f [dict get [measure::input_fit_sndr $codes $inputs $slopes] sndr_db]
+} -result 58.29
 
-test sndr-two-lsb {two LSB of error cost 5.8 dB more than one} -body {
-    set ideals [ideal_record 0.37]
+test input-fit-doubled {half an LSB and one LSB of error read 55.45 and 50.33 dB} -body {
+    lassign [pin_record 0.37] inputs slopes
     set one {}
     set two {}
-    foreach ideal $ideals sign {1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1} {
-        lappend one [expr {$ideal + $sign}]
-        lappend two [expr {$ideal + 2 * $sign}]
+    foreach input $inputs sign {1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1} {
+        lappend one [expr {$input + 0.5 * $sign}]
+        lappend two [expr {$input + 1.0 * $sign}]
     }
-    format %.1f [expr {[measure::sndr_db $one $ideals 0.4375] - [measure::sndr_db $two $ideals 0.4375]}]
-} -result 5.8
+    set first [dict get [measure::input_fit_sndr $one $inputs $slopes] sndr_db]
+    set second [dict get [measure::input_fit_sndr $two $inputs $slopes] sndr_db]
+    list [format %.2f $first] [format %.2f $second]
+} -result {55.45 50.33}
 
-test sndr-offset {a constant code error is an offset and costs nothing} -body {
-    set ideals [ideal_record 0.37]
-    set codes [lmap ideal $ideals {expr {$ideal + 1}}]
-    expr {abs([measure::sndr_db $codes $ideals 0.4375] - [measure::sndr_db $ideals $ideals 0.4375]) < 0.01}
-} -result 1
+test input-fit-length {codes, inputs and slopes of different length fail} -body {
+    lassign [pin_record 0.37] inputs slopes
+    measure::input_fit_sndr [lrange $inputs 1 end] $inputs $slopes
+} -returnCodes error -match glob -result {*15 codes against 16 inputs*}
 
-test fitted-values {the fitted sine is given back sample by sample} -body {
-    set samples [record 0.5 0.4375 0.1 -0.4 16]
-    set fitted [measure::fitted_values $samples 0.4375]
-    set worst 0.0
-    foreach sample $samples value $fitted {
-        set worst [expr {max($worst, abs($sample - $value))}]
-    }
-    list [llength $fitted] [expr {$worst < 1e-12}] [format %.6f [lindex $fitted 0]]
-} -result {16 1 0.560530}
-
-test line-known {gain and offset of an exact line} -body {
-    lassign [measure::linear_fit {100 300 500 900} {101.5 301.7 501.9 902.3}] gain offset
-    list [format %.4f $gain] [format %.4f $offset]
-} -result {1.0010 1.4000}
-
-test line-negative {a falling line keeps its sign} -body {
-    lassign [measure::linear_fit {0 1 2 3} {3 1 -1 -3}] gain offset
-    list [format %.3f $gain] [format %.3f $offset]
-} -result {-2.000 3.000}
-
-test line-flat {xs that do not spread fail} -body {
-    measure::linear_fit {5 5 5} {1 2 3}
-} -returnCodes error -match glob -result {*do not spread*}
-
-test line-garbled {a value that is not a number fails} -body {
-    measure::linear_fit {1 2 x} {1 2 3}
-} -returnCodes error -match glob -result {*not a number*}
-
-test line-length {lists of different length fail} -body {
-    measure::linear_fit {1 2 3} {1 2}
-} -returnCodes error -match glob -result {*two or more pairs*}
-
-test sndr-length {codes and ideal codes of different length fail} -body {
-    measure::sndr_db [ideal_record 0.0] [lrange [ideal_record 0.0] 1 end] 0.4375
-} -returnCodes error -match glob -result {*ideal codes*}
-
-test sndr-garbled {an ideal code that is not a number fails} -body {
-    set ideals [lreplace [ideal_record 0.0] 3 3 nan]
-    measure::sndr_db [ideal_record 0.0] $ideals 0.4375
+test input-fit-garbled {a value that is not a number fails} -body {
+    lassign [pin_record 0.37] inputs slopes
+    measure::input_fit_sndr [lreplace $inputs 4 4 nan] $inputs $slopes
 } -returnCodes error -match glob -result {*not a number*}
 
 test quantiser-clip {the ideal quantiser rounds and clips at both ends} -body {
@@ -211,20 +189,22 @@ test gain-charge-balance {residues read against the LSB step recover the charge 
     set values {}
     foreach {units input} {1024 0.91 1024 -0.73 768 0.91 768 -0.73} {
         set exact [expr {511.5 + $input / (2.4 / 1024) * $units / 1024.0}]
-        set code [expr {int(floor($exact))}]
-        set residue [expr {($exact - $code) * $step}]
+        set code [expr {round($exact)}]
+        set residue [expr {($exact - $code + 0.5) * $step}]
         lappend values [measure::fractional_code $code $residue $step]
     }
     list [format %.5f [measure::gain_ratio {*}$values]] [lmap value $values {format %.1f $value}]
 } -result {0.75000 {899.8 200.0 802.7 277.9}}
 
 test gain-residue-sign {a residue read with the wrong sign moves the ratio} -body {
+    # The codes of 0.91 V and -0.73 V are themselves in the ratio 0.75, so
+    # the mirrored residues of those inputs would land on it again.
     set step 2.3e-3
     set values {}
-    foreach {units input} {1024 0.91 1024 -0.73 768 0.91 768 -0.73} {
+    foreach {units input} {1024 0.91 1024 -0.77 768 0.91 768 -0.77} {
         set exact [expr {511.5 + $input / (2.4 / 1024) * $units / 1024.0}]
-        set code [expr {int(floor($exact))}]
-        set residue [expr {($exact - $code) * $step}]
+        set code [expr {round($exact)}]
+        set residue [expr {($exact - $code + 0.5) * $step}]
         lappend values [measure::fractional_code $code [expr {-$residue}] $step]
     }
     expr {abs([measure::gain_ratio {*}$values] - 0.75) > 1e-4}
@@ -238,13 +218,47 @@ test lsb-step-flat {top plates that do not move fail} -body {
     measure::lsb_step 0.2 0.2 128
 } -returnCodes error -match glob -result {*did not move*}
 
+test window-consistent {residues of a correct search give back code plus residue, less the shared offset} -body {
+    # Every fraction lies within one LSB, as behind a comparator offset of
+    # about a quarter LSB
+    set codes     {100 101 102 103 104 105 106}
+    set fractions {0.35 0.9 0.75 0.6 0.8 0.5 1.0}
+    lmap value [measure::window_codes $codes $fractions] {format %.2f $value}
+} -result {99.60 101.15 102.00 102.85 104.05 104.75 106.25}
+
+test window-wrong-high {a code decided one high keeps the part of its error beyond the window} -body {
+    # The third conversion should read 102 with 0.75, but decided 103 and
+    # its residue fell by a step. Code plus residue would rebuild 102.15 in
+    # the window's frame, so the wrong decision would vanish.
+    set codes     {100 101 103 103 104 105 106}
+    set fractions {0.35 0.9 -0.25 0.6 0.8 0.5 1.0}
+    set held [measure::window_codes $codes $fractions]
+    list [format %.2f [lindex $held 2]] [format %.2f [expr {[lindex $held 2] - (103 - 0.5 - 0.25 - 0.1)}]]
+} -result {102.50 0.35}
+
+test window-wrong-low {a code decided one low keeps its error with the other sign} -body {
+    set codes     {100 101 101 103 104 105 106}
+    set fractions {0.35 0.9 1.75 0.6 0.8 0.5 1.0}
+    set held [measure::window_codes $codes $fractions]
+    list [format %.2f [lindex $held 2]] [format %.2f [expr {[lindex $held 2] - (101 - 0.5 + 1.75 - 0.3)}]]
+} -result {101.50 -0.45}
+
+test window-length {codes and residues of different length fail} -body {
+    measure::window_codes {100 101} {0.5}
+} -returnCodes error -match glob -result {*2 codes against 1 residues*}
+
+test window-garbled {a residue that is not a number fails} -body {
+    measure::window_codes {100 101} {0.5 x}
+} -returnCodes error -match glob -result {*not a number*}
+
 test lsb-step-weight {a weight that is not positive fails} -body {
     measure::lsb_step 0.1 0.2 0
 } -returnCodes error -match glob -result {*positive*}
 
-test fractional {the residue adds a signed fraction of a code} -body {
-    list [measure::fractional_code 512 0.001 0.002] [measure::fractional_code 512 -0.001 0.002]
-} -result {512.5 511.5}
+test fractional {the residue adds a signed fraction of a code below its threshold} -body {
+    list [measure::fractional_code 512 0.001 0.002] [measure::fractional_code 512 -0.001 0.002] \
+        [measure::fractional_code 512 0.0003 0.002]
+} -result {512.0 511.0 511.65}
 
 test fractional-step {a step that is not positive fails} -body {
     measure::fractional_code 512 0.001 -0.002

@@ -90,6 +90,15 @@ test record-read {a record gives its codes, inputs and lowest top plate} -body {
     list [dict get $record codes] [dict get $record held] [dict get $record top_min]
 } -result {{0 512 1023} {-1.198830000 0.001170000 1.198830000} -0.012000}
 
+test record-fractions {each code of a record takes its residue over the LSB step} -body {
+    set record [sar_model::read_record [file join $cases model_record.txt]]
+    lmap value [dict get $record fractions] {format %.2f $value}
+} -result {0.25 511.00 1022.80}
+
+test record-no-residue {a conversion line without its residue fails} -body {
+    sar_model::read_record [file join $cases model_record_short.txt]
+} -returnCodes error -match glob -result {*unreadable line*}
+
 test record-garbled {a line that is not a conversion fails} -body {
     sar_model::read_record [file join $cases model_record_garbled.txt]
 } -returnCodes error -match glob -result {*unreadable line*}

@@ -86,6 +86,44 @@ test pair-cut {the cut copy holds the pair and the tail, and no latch} -body {
     list $ports [regexp -all -line {^x} $text] [string match *xlat* $text]
 } -result {{inp inn clk vss xp xn} 3 0}
 
+test pair-latch {cross-coupled nmos and pmos of the latch} -body {
+    set pair [model_params::read_pair $netlist]
+    lmap kind {latch_nmos latch_pmos} {
+        set device [dict get $pair $kind]
+        format {%s %s %.3g %.3g %s} [dict get $device name] [dict get $device gate] \
+            [dict get $device w] [dict get $device l] [dict get $device model]
+    }
+} -result {{xlatnp ln 2e-06 1.3e-07 sg13_lv_nmos} {xlatpp ln 3e-06 1.3e-07 sg13_lv_pmos}}
+
+# a comparator whose drains reset through nmos followers from vdda
+set followers [string map {
+    "xprexp xp clk vdda vdda sg13_lv_pmos" "xprexp vdda clkb xp vss sg13_lv_nmos"
+    "xprexn xn clk vdda vdda sg13_lv_pmos" "xprexn xn clkb vdda vss sg13_lv_nmos"} $netlist]
+
+test pair-followers {reset nmos on the pair drains, either way round, are not the latch} -body {
+    set pair [model_params::read_pair $followers]
+    list [string match "*xprexn xn clkb vdda vss sg13_lv_nmos*" $followers] [dict get $pair latch_p] [dict get $pair latch_n] \
+        [dict get $pair latch_nmos name]
+} -result {1 lp ln xlatnp}
+
+test pair-no-latch {a comparator without a cross-coupled nmos pair fails} -body {
+    model_params::read_pair [string map {"xlatnn ln lp xn" "xlatnn ln clk xn"} $netlist]
+} -returnCodes error -match glob -result {*0 cross-coupled nmos pairs*}
+
+test pair-latch-mixed {latch pmos of unequal size fail} -body {
+    model_params::read_pair [string map {"xlatpn ln lp vdda vdda sg13_lv_pmos w=3u" "xlatpn ln lp vdda vdda sg13_lv_pmos w=2u"} $netlist]
+} -returnCodes error -match glob -result {*latch pmos differ in size*}
+
+test shifted-copy {one latch gate moved behind a source, the rest unchanged} -body {
+    set text [model_params::shifted_subckt $netlist xlatnp 0.01 comparator_nmos]
+    list [lindex [split $text \n] 0] [regexp -line -inline {^xlatnp.*$} $text] \
+        [regexp -line -inline {^vshift.*$} $text] [regexp -all -line {^x} $text] [lindex [split $text \n] end]
+} -result {{.subckt comparator_nmos inp inn clk outp outn vdda vss} {{xlatnp lp ln_shift xp vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u}} {{vshift ln_shift ln dc 0.01}} 9 {.ends comparator_nmos}}
+
+test shifted-missing {a device that is not in the comparator fails} -body {
+    model_params::shifted_subckt $netlist xnone 0.01 comparator_nmos
+} -returnCodes error -match glob -result {*no device xnone*}
+
 test pair-missing {a comparator without its input pair fails} -body {
     model_params::read_pair [measure::read_text [file join $cases model_params_no_cdac.spice]]
 } -returnCodes error -match glob -result {*0 devices on comparator input inp*}
@@ -109,6 +147,30 @@ test noise-negative {a negative density fails} -body {
 test pelgrom-known {two 16 x 0.5 um devices at 3.9 mV um} -body {
     near [model_params::pelgrom 0.0039 16e-6 0.5e-6] 1.95e-3 1e-6
 } -result 1
+
+test latch-gain-known {threshold moved by -2 mV for 10 mV, plates at 0.96} -body {
+    near [model_params::referred_gain 0.1e-3 -1.9e-3 10e-3 0.96] -0.192 1e-9
+} -result 1
+
+test latch-gain-no-shift {a zero gate shift fails} -body {
+    model_params::referred_gain 0.1e-3 -1.9e-3 0 0.96
+} -returnCodes error -match glob -result {*nonzero shift*}
+
+test offset-known {input pair and two latch pairs in quadrature} -body {
+    near [model_params::offset_sigma 1.95e-3 {{10.8e-3 0.1} {6.1e-3 -0.05}}] 2.2498722e-3 1e-6
+} -result 1
+
+test offset-pair-only {no latch term leaves the pair sigma} -body {
+    near [model_params::offset_sigma 1.95e-3 {}] 1.95e-3 1e-12
+} -result 1
+
+test offset-garbled {a latch term without its gain fails} -body {
+    model_params::offset_sigma 1.95e-3 {{10.8e-3}}
+} -returnCodes error -match glob -result {*not a sigma and a gain*}
+
+test offset-negative {a negative latch sigma fails} -body {
+    model_params::offset_sigma 1.95e-3 {{-10.8e-3 0.1}}
+} -returnCodes error -match glob -result {*positive sigma*}
 
 test cap-sigma-known {1.5 x 1.5 um unit at 1 % um} -body {
     near [model_params::cap_sigma 0.01 1.5e-6 1.5e-6] 6.6666667e-3 1e-6

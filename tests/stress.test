@@ -34,12 +34,12 @@ proc pair_log {pairs base chosen} {
 
 test flatten-names {nested thin-oxide devices get ngspice names and nets} -body {
     join $devices \n
-} -result {xtop.xi1.xn {xtop.mid x 0 0}
-xtop.xi1.xp {xtop.mid x vdd vdd}
-xtop.xi2.xn {y xtop.mid 0 0}
-xtop.xi2.xp {y xtop.mid vdd vdd}
-xcell.xn {q x 0 0}
-xcell.xp {q x vdd vdd}}
+} -result {xtop.xi1.xn {xtop.mid x 0 0} inner
+xtop.xi1.xp {xtop.mid x vdd vdd} inner
+xtop.xi2.xn {y xtop.mid 0 0} inner
+xtop.xi2.xp {y xtop.mid vdd vdd} inner
+xcell.xn {q x 0 0} inner
+xcell.xp {q x vdd vdd} inner}
 
 test flatten-unknown {a subcircuit that no file defines fails} -body {
     stress::devices [stress::read_netlist [list [file join $cases stress_unknown.spice]]]
@@ -67,7 +67,7 @@ test pairs-labels {each terminal pair of a device is labelled} -body {
 
 test control-ground {ground is the number 0, other nets are vectors} -body {
     stress::control_lines {{0 q} {q x}} 3e-7
-} -result {{let stress = abs(v(q))} {meas tran pair_0 max stress from=3e-7} {let stress = abs(v(q) - v(x))} {meas tran pair_1 max stress from=3e-7}}
+} -result {{let stress = abs(v(q))} {meas tran pair_0 max stress from=3e-7} {let stress = abs(v(q)-v(x))} {meas tran pair_1 max stress from=3e-7}}
 
 test control-start {a start time that is not a number fails} -body {
     stress::control_lines {{0 q}} 0.3u
@@ -76,6 +76,58 @@ test control-start {a start time that is not a number fails} -body {
 test nets-saved {ground is not saved} -body {
     stress::nets {{0 q} {q x}}
 } -result {q x}
+
+#-------------------------------------------------------------------------------
+# Thick-oxide measures by leaf block
+#-------------------------------------------------------------------------------
+
+proc hv_devices {} {
+    set stress::models {sg13_hv_nmos sg13_hv_pmos}
+    set devices [stress::devices [stress::read_netlist [list [file join $::cases stress_hv.spice]]]]
+    set stress::models {sg13_lv_nmos sg13_lv_pmos}
+    return $devices
+}
+
+test blocks-leaf {a shifter inside a driver counts as the shifter} -body {
+    dict get [stress::block_pairs [hv_devices]] shifter
+} -result {{0 a} {0 b} {0 c} {0 xdrv.mid} {a vddh} {a xdrv.mid} {b c} {b vddh} {c vddh} {vddh xdrv.mid}}
+
+test blocks-own {the driver keeps only its own devices, bulk pairs included} -body {
+    dict get [stress::block_pairs [hv_devices]] driver
+} -result {{b vddh} {b xdrv.mid} {vddh xdrv.mid}}
+
+test blocks-top {a device at the top level counts under top} -body {
+    stress::block_pairs {{xn {d g 0 0} {}}}
+} -result {top {{0 d} {0 g} {d g}}}
+
+test max-tree {an odd list of terms makes a balanced tree} -body {
+    stress::max_tree {a b c d e}
+} -result {max(max(max(a, b), max(c, d)), e)}
+
+test max-tree-empty {no terms fails} -body {
+    stress::max_tree {}
+} -returnCodes error -match glob -result {*no terms*}
+
+test measure-lines {one measure a block, the largest of all and its excess over vddh} -body {
+    stress::measure_lines {shifter {{0 a} {a vddh}} driver {{b vddh}}} 1e-9
+} -result {{.meas tran shifter_stress_v max par('max(abs(v(a)), abs(v(a)-v(vddh)))') from=1e-9} {.meas tran driver_stress_v max par('abs(v(b)-v(vddh))') from=1e-9} {.meas tran hv_max_v param='max(shifter_stress_v, driver_stress_v)'} {.meas tran hv_over_vddh_v param='hv_max_v - vddh'}}
+
+test measure-start {a start time that is not a number fails} -body {
+    stress::measure_lines {driver {{b vddh}}} 1n
+} -returnCodes error -match glob -result {*not a start time*}
+
+test generator-file {the generator writes every block of a circuit and the figure} -body {
+    set output [makeFile {} hv_measures.inc]
+    exec [info nameofexecutable] [file join $here .. scripts gen_hv_stress.tcl] \
+        [file join $cases stress_hv.spice] $output
+    set handle [open $output r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    lmap line $lines {
+        if {![string match .meas* $line]} continue
+        lindex $line 2
+    }
+} -result {driver_stress_v shifter_stress_v hv_max_v hv_over_vddh_v}
 
 #-------------------------------------------------------------------------------
 # Device maxima

@@ -34,6 +34,12 @@ test ramp-vdda-first {the other order swaps the windows} -body {
     lindex [split [supply::ramped_harness $harness {0.1 1.1} {1.5 2.5}] \n] 3
 } -result "vvddh     vddh_s 0 pwl(0 0 1.5u 0 2.5u {vddh})"
 
+test ramp-initial-conditions {the rails' initial conditions are dropped} -body {
+    set text [supply::ramped_harness [join [list $harness \
+        ".ic v(vdda)={vdd} v(vddd)={vdd}" "+   v(vddh)={vddh}" "cvrefp    vrefp vss 100p"] \n] {1.5 2.5} {0.1 1.1}]
+    list [regexp -line {^\.ic|^\+} $text] [lindex [split $text \n] end]
+} -result {0 {cvrefp    vrefp vss 100p}}
+
 test ramp-missing-source {a harness without one of the sources fails} -body {
     supply::ramped_harness [string map {vvddd xvddd} $harness] {0.1 1.1} {1.5 2.5}
 } -returnCodes error -match glob -result {*ramped 2 of the 3*}

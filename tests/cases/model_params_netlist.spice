@@ -28,8 +28,8 @@ xinp  xp inp tail vss sg13_lv_nmos w=4u l=1u ng=2 ad=1p as=1p pd=6u ps=6u
 xinn  xn inn tail vss sg13_lv_nmos w=4u l=1u ng=2 ad=1p as=1p pd=6u ps=6u
 xlatnp lp ln xp vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 xlatnn ln lp xn vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-xlatpp lp ln vdda vdda sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-xlatpn ln lp vdda vdda sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+xlatpp lp ln vdda vdda sg13_lv_pmos w=3u l=0.13u ng=2 ad=1.02p as=1.02p pd=3.68u ps=3.68u
+xlatpn ln lp vdda vdda sg13_lv_pmos w=3u l=0.13u ng=2 ad=1.02p as=1.02p pd=3.68u ps=3.68u
 xprexp xp clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xprexn xn clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends comparator

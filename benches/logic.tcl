@@ -4,7 +4,7 @@
 # A failed check is a figure, not an error: the exit status is non-zero only
 # when the bench does not build, does not finish or prints no count.
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 if {[info exists ::env(SIGNOFF_DIR)]} {
@@ -20,7 +20,7 @@ set log   [file join $work logic_tb.log]
 # File names in the argument list are relative to the project root, and vvp
 # runs in the work folder, so they are made absolute here.
 set arguments {}
-set handle [open tests/cases/logic_model.args]
+set handle [open benches/logic_model.args]
 foreach line [split [read $handle] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} {
@@ -35,7 +35,7 @@ close $handle
 
 # build
 if {[catch {exec iverilog -g2012 -s logic_tb -o $image \
-        tests/logic/logic_tb.sv logic/sar_ctrl.sv model/sar_analog.sv 2>@1} output]} {
+        benches/logic_tb.sv logic/sar_ctrl.sv model/sar_analog.sv 2>@1} output]} {
     puts $output
     puts stderr "logic: iverilog failed"
     exit 1

@@ -2,7 +2,7 @@
 # flow.tcl   stock OpenROAD flow and two-corner timing of sar_ctrl
 #-------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 namespace eval flow {
     variable root    [file normalize [file join [file dirname [info script]] ..]]

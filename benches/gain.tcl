@@ -4,8 +4,8 @@
 #-------------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here measure.tcl]
-source [file join $here converter.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts converter.tcl]
 
 set inputs  {0.91 -0.73}
 

@@ -4,9 +4,9 @@
 #-------------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here measure.tcl]
-source [file join $here converter.tcl]
-source [file join $here stress.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts converter.tcl]
+source [file join $here .. scripts stress.tcl]
 
 set vdd      $env(SIGNOFF_VDD)
 set vddh     $env(SIGNOFF_VDDH)

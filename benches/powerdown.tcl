@@ -4,8 +4,8 @@
 #-------------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here measure.tcl]
-source [file join $here converter.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts converter.tcl]
 
 # Two PD timings on a near-full-scale conversion (code about 998). CLK rises
 # at 10 ns + k 62.5 ns, and the entry starts two edges after PD is taken.
@@ -26,6 +26,7 @@ foreach {timing pd pulses from to} $timings {
     set name powerdown_$timing
     lappend names $name
     set edge [expr {$pd + 0.0001}]
+    set last [expr {$to - 0.01}]
     converter::deck $name "powerdown: PD at $pd us, CLK stops after $pulses pulses" [subst -nocommands {
 vinp_s  vinp_s  0 1.37
 vinn_s  vinn_s  0 0.23
@@ -37,6 +38,7 @@ vpd     pd_s    0 pwl(0 0 ${pd}u 0 ${edge}u {vdd})
 .tran 5n ${to}u uic
 .control
 save i(vvdda) i(vvddh) i(vvrefp) i(vvcm) i(vvddd) v(xcore.top_p) v(xcore.top_n) v(drv_en) v(vddd)
++ v(vdda) v(vddh) v(vss)
 run
 let half = 0.5 * vecmax(v(vddd))
 meas tran ivdda  avg i(vvdda)  from=${from}u to=${to}u
@@ -54,6 +56,16 @@ echo "vddh_na = \$&vddh_na"
 echo "vrefp_na = \$&vrefp_na"
 echo "vcm_na = \$&vcm_na"
 echo "vddd_na = \$&vddd_na"
+let vdda_local = v(vdda) - v(vss)
+let vddh_local = v(vddh) - v(vss)
+meas tran vdda_start find vdda_local at=${from}u
+meas tran vdda_end   find vdda_local at=${last}u
+meas tran vddh_start find vddh_local at=${from}u
+meas tran vddh_end   find vddh_local at=${last}u
+let vdda_drift = 1e6 * (vdda_end - vdda_start)
+let vddh_drift = 1e6 * (vddh_end - vddh_start)
+echo "vdda_drift_uv = \$&vdda_drift"
+echo "vddh_drift_uv = \$&vddh_drift"
 meas tran top_min_p min v(xcore.top_p) from=${pd}u to=${to}u
 meas tran top_min_n min v(xcore.top_n) from=${pd}u to=${to}u
 let top_min = min(top_min_p, top_min_n)
@@ -74,8 +86,12 @@ set logs [converter::run $names]
 # counted by its magnitude, as VCM returns a little current through the
 # buffer's input. VDDD is printed beside it. The worst of the two timings is
 # the figure.
+# The currents are those of the sources, through the package. The drift of
+# VDDA and VDDH over the window bounds the share of the decoupling's charge
+# in them: 1 uV on 88 pF over 0.5 us is 0.18 nA.
 
 set currents {}
+set drifts {}
 set tops {}
 set cpu 0.0
 set simulated 0.0
@@ -92,6 +108,9 @@ foreach {timing pd pulses from to} $timings {
     }
     lappend currents [expr {$sum * 1e-3}]
     lappend tops [converter::figure $log top_min_v]
+    foreach rail {vdda vddh} {
+        lappend drifts [expr {abs([converter::figure $log ${rail}_drift_uv])}]
+    }
     puts [format "%s_current_ua = %.4f" $timing [lindex $currents end]]
     puts [format "%s_top_min_v = %.3f" $timing [lindex $tops end]]
     puts [format "%s_drv_en_off_us = %.4f" $timing [converter::figure $log drv_en_off_us]]
@@ -100,4 +119,5 @@ foreach {timing pd pulses from to} $timings {
 }
 puts [format "current_ua = %.4f" [tcl::mathfunc::max {*}$currents]]
 puts [format "top_min_v = %.3f" [tcl::mathfunc::min {*}$tops]]
+puts [format "rail_drift_uv = %.3f" [tcl::mathfunc::max {*}$drifts]]
 puts [format "cpu_s_per_us = %.1f" [expr {$cpu / $simulated}]]

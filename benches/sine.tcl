@@ -4,8 +4,8 @@
 #-------------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here measure.tcl]
-source [file join $here converter.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts converter.tcl]
 
 set vdd       $env(SIGNOFF_VDD)
 set samples   16
@@ -21,14 +21,8 @@ set perPart   [expr {$samples / $parts}]
 set stop      [expr {$start + $perPart / $rate}]
 set tstop     [format %.3fu [expr {($stop + 0.01e-6) * 1e6}]]
 
-set groups    {9 8 7 6 5 4 3 2 1 0 d}
-set plateList {v(xcore.top_on) v(xcore.top_p) v(xcore.top_n)}
-foreach side {p n} {
-    foreach group $groups {
-        lappend plateList v(xcore.b$side$group)
-    }
-}
-set plates [join $plateList]
+set pins      {v(xcore.top_on) v(vinp) v(vinn)}
+set vectors   [converter::record_vectors]
 
 converter::setup
 
@@ -56,11 +50,10 @@ vpd     pd_s    0 0
 
 .tran 5n $tstop uic
 .control
-save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(drdy)
-+ $plates i(vvdda) i(vvddh) i(vvrefp) i(vvcm)
+save $vectors $pins i(vvdda) i(vvddh) i(vvrefp) i(vvcm)
 run
-wrdata ${name}_codes.txt v(drdy) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-wrdata ${name}_plates.txt $plates
+wrdata ${name}_codes.txt $vectors
+wrdata ${name}_pins.txt $pins
 meas tran ivdda  avg i(vvdda)  from=$start to=$stop
 meas tran ivddh  avg i(vvddh)  from=$start to=$stop
 meas tran ivrefp avg i(vvrefp) from=$start to=$stop
@@ -81,12 +74,16 @@ echo "vcm_uw = \$&pvcm"
 # Logic supply from the synthesised netlist, in parallel
 #-------------------------------------------------------------------------------
 
+# The comparator spells three codes, changing 1 ns after the falling edge
+# ahead of each decision edge. The first decision edge is CLK edge 17.
+set logicCodes {700 341 1000}
 set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 converter::write_file [file join $env(SIGNOFF_DIR) logic_power.sp] [join [list \
     "* logic_power: sar_ctrl as kit cells, three conversions" \
     ".include $env(SIGNOFF_HEADER)" \
     ".include $stdcells" \
     ".include $converter::root/build/logic/sar_ctrl_syn.spice" \
+    "vcmp    cmp_s    0  [converter::comparator_pattern $logicCodes 1063.5 62.5]" \
     [converter::read_file [file join $converter::root benches logic_power.inc]]] \n]
 lappend names logic_power
 
@@ -96,77 +93,71 @@ set logs [converter::run $names logic_power]
 # Figures
 #-------------------------------------------------------------------------------
 
-# The input that a conversion holds is the charge on its plates when sw_top
-# opens: the bottom-plate to top-plate voltage of each group, weighted by its
-# units, P side less N side. The 1 kOhm sources and the top-plate switches
-# delay it by about 2 ns, which is no error.
-proc sampled_inputs {name} {
-    global env groups start
-    set units [measure::dac_units [file join $converter::root spice cdac.spice]]
-    set total [tcl::mathop::+ {*}[dict values $units]]
-    set rows [measure::read_table [file join $env(SIGNOFF_DIR) ${name}_plates.txt] 50]
+# Pin input at each sampling instant, where sw_top opens, and its rate of
+# change there over the angular frequency, both in range A codes
+proc pin_inputs {name} {
+    global env start frequency
+    set rows [measure::read_table [file join $env(SIGNOFF_DIR) ${name}_pins.txt] 6]
+    set half 5e-9
+    set omega [expr {2.0 * acos(-1) * $frequency}]
     set inputs {}
+    set slopes {}
     foreach instant [measure::falling_edges $rows 0 1 [expr {$env(SIGNOFF_VDDH) / 2.0}]] {
         # sw_top also opens once in the entry that follows reset
         if {$instant < $start} {
             continue
         }
-        set topP [measure::interpolate $rows 0 3 $instant]
-        set topN [measure::interpolate $rows 0 5 $instant]
-        set charge 0.0
-        foreach group $groups index [lsearch -all $groups *] {
-            set bottomP [measure::interpolate $rows 0 [expr {7 + 2 * $index}] $instant]
-            set bottomN [measure::interpolate $rows 0 [expr {29 + 2 * $index}] $instant]
-            set charge [expr {$charge + [dict get $units b$group] * (($bottomP - $topP) - ($bottomN - $topN))}]
+        set values {}
+        foreach time [list [expr {$instant - $half}] $instant [expr {$instant + $half}]] {
+            lappend values [expr {[measure::interpolate $rows 0 3 $time] - [measure::interpolate $rows 0 5 $time]}]
         }
-        lappend inputs [expr {$charge / $total}]
+        lassign $values before now after
+        lappend inputs [measure::ideal_code $now A]
+        lappend slopes [expr {($after - $before) / (2.0 * $half) / $omega / [measure::lsb A]}]
     }
-    return $inputs
+    return [list $inputs $slopes]
 }
 
 set codes {}
-set sampled {}
+set residues {}
+set inputs {}
+set slopes {}
 set cpu 0.0
 foreach rail {vdda vddh vrefp vcm} {
     set power($rail) 0.0
 }
 for {set part 0} {$part < $parts} {incr part} {
     set name sine_$part
-    set partCodes [converter::codes $name]
-    if {[llength $partCodes] != $perPart} {
-        error "sine: run $name gave [llength $partCodes] codes, expected $perPart"
+    set records [converter::conversions $name]
+    if {[llength $records] != $perPart} {
+        error "sine: run $name gave [llength $records] conversions, expected $perPart"
     }
-    set partInputs [sampled_inputs $name]
+    foreach record $records {
+        lassign $record code residue edge
+        lappend codes $code
+        lappend residues [expr {$residue / [converter::lsb_step $edge]}]
+    }
+    lassign [pin_inputs $name] partInputs partSlopes
     if {[llength $partInputs] != $perPart} {
         error "sine: run $name sampled [llength $partInputs] times, expected $perPart"
     }
-    lappend codes {*}$partCodes
-    lappend sampled {*}$partInputs
+    lappend inputs {*}$partInputs
+    lappend slopes {*}$partSlopes
     foreach rail {vdda vddh vrefp vcm} {
         set power($rail) [expr {$power($rail) + [converter::figure [dict get $logs $name] ${rail}_uw] / $parts}]
     }
     set cpu [expr {$cpu + [converter::cpu_seconds $name]}]
 }
 
-# The ideal codes are those of the sine fitted to the sampled inputs, so
-# that tracking distortion counts as error while the delay does not. The
-# converter's own gain and offset against that sine are fitted to the codes
-# and kept, because they are no noise or distortion. The comparator kicks
-# the top plates apart as it starts, by an amount that follows the code, and
-# that acts as a gain of about 1.0007.
-set linear {}
-set tracking 0.0
-foreach input $sampled fitted [measure::fitted_values $sampled [expr {double($cycles) / $samples}]] {
-    lappend linear [measure::ideal_code $fitted A]
-    set tracking [expr {$tracking + (($input - $fitted) / [measure::lsb A]) ** 2}]
-}
-lassign [measure::linear_fit $linear $codes] gain offset
-set ideals [lmap value $linear {expr {min(1023, max(0, round($gain * $value + $offset)))}}]
-set sndr [measure::sndr_db $codes $ideals [expr {double($cycles) / $samples}]]
+# Continuous codes against the pin input, gain and phase fitted, so that
+# tracking errors and errors below an LSB count
+set fractions [measure::window_codes $codes $residues]
+set fit [measure::input_fit_sndr $fractions $inputs $slopes]
+
 # The logic power holds only when the sequencer converted the comparator
-# pattern of benches/logic_power.inc
+# pattern
 set logicLog [dict get $logs logic_power]
-foreach conversion {1 2 3} expected {700 341 1000} {
+foreach conversion {1 2 3} expected $logicCodes {
     set code [converter::figure $logicLog code_$conversion]
     if {$code != $expected} {
         error "sine: the synthesised logic gave code $code in conversion $conversion, expected $expected"
@@ -179,11 +170,11 @@ foreach rail {vdda vddh vrefp vcm} {
 }
 
 puts "codes: $codes"
-puts "ideal codes: $ideals"
-puts [format "tracking_residue_lsb = %.3f" [expr {sqrt($tracking / $samples)}]]
-puts [format "gain_against_sampled = %.5f" $gain]
-puts [format "offset_lsb = %.3f" [expr {$offset + ($gain - 1) * 511.5}]]
-puts [format "sndr_db = %.2f" $sndr]
+puts "continuous codes: [lmap value $fractions {format %.2f $value}]"
+puts [format "error_rms_lsb = %.3f" [dict get $fit error_rms]]
+puts [format "gain_against_pin = %.5f" [dict get $fit gain]]
+puts [format "delay_ns = %.2f" [expr {[dict get $fit phase] / (2.0 * acos(-1) * $frequency) * 1e9}]]
+puts [format "sndr_db = %.2f" [dict get $fit sndr_db]]
 foreach rail {vdda vddh vrefp vcm} {
     puts [format "%s_uw = %.2f" $rail $power($rail)]
 }

@@ -4,8 +4,8 @@
 #-------------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here converter.tcl]
-source [file join $here supply.tcl]
+source [file join $here .. scripts converter.tcl]
+source [file join $here .. scripts supply.tcl]
 
 set input 1.6
 set stop  3.2
@@ -43,6 +43,15 @@ foreach gate $gates {
     lappend quantities ${gate}_v v(xcore.$gate)
 }
 
+# Bottom plates, whose lowest values while the late rail rises show where a
+# reference current goes
+set plates {}
+foreach side {p n} {
+    foreach group {9 8 7 6 5 4 3 2 1 0 d} {
+        lappend plates b${side}$group
+    }
+}
+
 converter::setup
 
 #-------------------------------------------------------------------------------
@@ -73,8 +82,15 @@ foreach order {vddh_first vdda_first} {
             lappend measures "meas tran ${label}_$window max $vector from=${from}u to=${to}u"
         }
     }
+    foreach plate $plates {
+        lappend measures "meas tran low_$plate min v(xcore.$plate) from=[lindex $late 0]u to=${stop}u"
+    }
+    lappend measures "meas tran vrefp_charge integ from_vrefp from=[lindex $late 0]u to=${stop}u"
+    lappend measures "meas tran vrefn_charge integ into_vrefn from=[lindex $late 0]u to=${stop}u"
+    lappend measures "echo \"vrefp_charge_out = \$&vrefp_charge\"" "echo \"vrefn_charge_out = \$&vrefn_charge\""
     set measures [join $measures \n]
     set gateVectors [join [lmap gate $gates {string cat v(xcore.$gate)}]]
+    set plateVectors [join [lmap plate $plates {string cat v(xcore.$plate)}]]
 
     converter::deck $name "supply_order: [string map {_ { }} $order], inputs at $input V" [subst -nocommands {
 vinp_s  vinp_s  0 $input
@@ -86,7 +102,7 @@ vpd     pd_s    0 {vdd}
 
 .tran 5n ${stop}u
 .control
-save i(vinp_s) i(vinn_s) i(vvrefp) i(vvrefn) v($lateRail) $gateVectors
+save i(vinp_s) i(vinn_s) i(vvrefp) i(vvrefn) v($lateRail) $gateVectors $plateVectors
 run
 let inp_in     = -i(vinp_s) * 1e6
 let inp_out    = i(vinp_s) * 1e6
@@ -147,6 +163,24 @@ foreach order {vddh_first vdda_first} {
             lappend figures [format "%s_%s_missing_%s = %.4f" $order $label $unit $missing]
         }
     }
+    # Plates below ground once the late rail rises, and the reference charge
+    # then, which the current from VREFP is traced to
+    puts ""
+    puts "$order, lowest bottom plates after the late rail starts (time in us)"
+    set lowest {}
+    foreach plate $plates {
+        lassign [supply::peak $log low_$plate] value time
+        if {$value < -0.05} {
+            puts [format "%-6s %8.4f (%6.3f)" $plate $value [expr {$time * 1e6}]]
+        }
+        if {$lowest eq "" || $value < $lowest} {
+            set lowest $value
+        }
+    }
+    foreach charge {vrefp_charge vrefn_charge} {
+        puts [format "%s_pc = %.3f" $charge [expr {[converter::figure $log ${charge}_out] * 1e6}]]
+    }
+    lappend figures [format "%s_plate_low_v = %.4f" $order $lowest]
     set cpu [expr {$cpu + [converter::cpu_seconds supply_$order]}]
 }
 puts ""

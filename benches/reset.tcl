@@ -1,10 +1,10 @@
 #-------------------------------------------------------------------------------
 # reset.tcl   Icarus reset test of sar_ctrl for signoff
 #-------------------------------------------------------------------------------
-# Prints unknown_outputs from tests/logic/reset_tb.sv. The exit status is
+# Prints unknown_outputs from benches/reset_tb.sv. The exit status is
 # non-zero when the test does not build, does not finish or fails a check.
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 if {[info exists ::env(SIGNOFF_DIR)]} {
@@ -17,7 +17,7 @@ set image [file join $work reset_tb.vvp]
 
 # build
 if {[catch {exec iverilog -g2012 -s reset_tb -o $image \
-        tests/logic/reset_tb.sv logic/sar_ctrl.sv 2>@1} output]} {
+        benches/reset_tb.sv logic/sar_ctrl.sv 2>@1} output]} {
     puts $output
     puts stderr "reset: iverilog failed"
     exit 1

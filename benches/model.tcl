@@ -4,9 +4,9 @@
 #-------------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here measure.tcl]
-source [file join $here model_params.tcl]
-source [file join $here sar_model.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts model_params.tcl]
+source [file join $here .. scripts sar_model.tcl]
 
 set dir    $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
@@ -30,10 +30,12 @@ set noiseParameters {ref_noise_v 0.2e-3 vcmb_noise_v 0.2e-3}
 
 set params [dict merge [model_params::extract] $noiseParameters]
 foreach name {c_unit_f top_par_f units_per_switch dac_delay_s dac_tau_s dac_settle_s
-              cmp_sigma_v cmp_sigma_hand_v cmp_offset_sigma_v cmp_tint_s cap_sigma} {
+              cmp_sigma_v cmp_sigma_hand_v cmp_sigma_latch_v cmp_offset_sigma_v cmp_pair_sigma_v
+              cmp_latch_n_gain cmp_latch_p_gain cmp_tint_s cap_sigma} {
     puts "$name = [dict get $params $name]"
 }
 puts "note: the comparator noise is an estimate from .noise on a copy with the latch cut"
+puts "note: cmp_sigma_latch_v is the same estimate with the latch nmos kept as cascodes, printed beside it and not used"
 puts "note: VCMB noise reaches both top plates alike and cancels in the model"
 
 #-------------------------------------------------------------------------------

@@ -32,56 +32,80 @@ The P array follows the SAR code and the N array its complement. One bbm and
 one pair of ls_hv serve a capacitor group of both arrays, with the N array's
 reference gates swapped. The input and VCMB switches of every group share
 the phase lines of phase_drive, which makes them and the reference enable
-non-overlapping. The converter deck holds 862 MOS devices, boundary cells
+non-overlapping. The converter deck holds 866 MOS devices, boundary cells
 included.
 
 ## 2. Results
 
 The following table gives the main figures of the whole of `.ci/run` on a
-clean clone of commit ab8022e, which ended SIGNOFF PASS on both
-configurations in 1280 s on eight cores. The datasheet
+clean clone of commit 48f78dd, which exited 0 after 2404 s and 16899 CPU s
+on eight cores. It ended SIGNOFF PASS on `signoff/sar_adc_drawn.toml` and
+SIGNOFF OPEN on `signoff/sar_adc.toml`, whose only failing row, `hv_stress`,
+stands in `signoff/pending`. The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst), section 4) has every row at every
 corner, the model's noise terms beside their budget, the logic and flow
 figures and the plots. Transistor figures come from the schematic with
 estimated wire loads and the drawn switches and level shifter as their
-capacitance-only extraction. Model figures come from the real-number model
-with its parameters from block simulations at the same corner.
+capacitance-only extraction, with each supply and VSS through the
+package's resistance. Model figures come from the real-number model with
+its parameters from block simulations at the same corner.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, 16-sample sine at 7/16 of 1 MS/s, range A (dB) | at least 56 | 61.47 | | | transistors |
-| SNDR near Nyquist, 4096 samples, range A and range B (dB) | at least 56 | 58.96, 59.09 | 59.19, 59.17 | 58.82, 58.72 | model |
-| Power at 1 MS/s (uW) | at most 250 | 98.5 | | | transistors |
-| DC-set error, both ranges (LSB) | at most 2 | 0 | 0 | 0 | transistors |
-| Model against transistors on the DC set (LSB) | at most 1 | 0 | 0 | 0 | both |
-| Gain ratio, range B to range A | 0.74625 to 0.75375 | 0.750014 | 0.750006 | 0.750014 | transistors |
-| Offset, both ranges, mean minus and plus 3 sigma (LSB) | within 10 | -3.94 to 4.34 | | | transistors |
+| SNDR, 16-sample sine at 7/16 of 1 MS/s, range A, continuous codes (dB) | at least 56 | 61.45 | | | transistors |
+| SNDR near Nyquist, 4096 samples, range A and range B (dB) | at least 56 | 58.95, 58.95 | 59.16, 59.14 | 58.91, 58.81 | model |
+| Power at 1 MS/s (uW) | at most 250 | 112.7 | | | transistors |
+| DC-set error, both ranges (LSB) | at most 2 | 0 | 0 | 1 | transistors |
+| Model against transistors on the DC set, continuous codes (LSB) | at most 1 | 0.02 | 0.01 | 0.10 | both |
+| Gain ratio, range B to range A | 0.74625 to 0.75375 | 0.750009 | 0.750005 | 0.750018 | transistors |
+| Offset, both ranges, mean minus and plus 3 sigma (LSB) | within 10 | -4.44 to 4.74 | | | transistors |
 | Wake-up to a code within 1 LSB of the settled one (us) | at most 2 | 1.598 | 1.598 | 1.598 | transistors |
-| Power-down current (uA) | at most 1 | 0.0222 | 0.0095 | 0.0919 | transistors |
+| Power-down current (uA) | at most 1 | 0.0224 | 0.0097 | 0.0883 | transistors |
 | VCM buffer phase margin (deg) | at least 60 | 72.7 | 75.0 | 70.5 | transistors |
+| Comparator threshold after eight equal against eight opposite decisions (mV) | at most 0.23 | 0.058 | 0.038 | 0.114 | transistors |
+| Largest voltage across an sg13_hv device, above VDDH (V) | at most 0.1 | 0.185 | 0.210 | 0.218 | extracted cells |
 
-The whole-converter deck as simulated holds 861 MOS devices, with the
-drawn cells' parallel fingers merged. Each converter bench
-prints its CPU per simulated microsecond, which the following table gives
-for the same run, where more runs than cores were started at once. The
-rates meet the budget of 80 s but not the goal of 40 s.
+The 16-sample SNDR and the model agreement changed meaning in this
+revision: both now compare continuous codes, code plus residue over the
+LSB step. On the same circuits at typical the SNDR read 60.93 dB against
+61.47 dB from integer codes, and the agreement 0.01 LSB against 0 (datasheet,
+section 4.2). The offset rows keep the code less 511.5, which carries the
+comparator's offset. The power rose from 98.5 uW to 112.7 uW, 14.3 uW of it
+on VDDH, since ls_hv and the VDDH inverters of phase_drive took the rated
+gate lengths. At fast_hot the DC set read 255 for the centre of code 256 in
+range B, whose continuous code is 256.00: a decision went the wrong way by
+about half an LSB with resistive rails (design notes, section 1.16).
+
+The whole-converter deck as simulated holds 865 MOS devices, with the
+drawn cells' parallel fingers merged, and the decoupling block adds four
+sg13_hv capacitors. Each converter bench prints its CPU per simulated
+microsecond, which the following table gives for the same run, where more
+runs than cores were started at once. A run that stopped with "timestep too
+small" at the comparator's decision was rerun with gear, whose time is
+counted in the rate.
 
 | Bench | Simulated per corner (us) | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| `sine`, four runs and the synthesised-logic run | 18.8 | 56.8, logic run 485 s | | |
-| `dc_set` | 12.1 | 55.7 | 58.6 | 56.4 |
-| `gain` | 5.4 | 54.2 | 57.5 | 55.2 |
-| `wakeup` | 4.25 | 46.3 | 48.5 | 46.2 |
-| `powerdown` | 6.1 | 24.2 | 25.3 | 23.4 |
-| `offset`, 20 samples | 2.68 | 42.1 to 51.0, no rerun | | |
+| `sine`, four runs and the synthesised-logic run | 18.8 | 127.9 (one rerun), logic run 688 s | | |
+| `dc_set` | 12.1 | 88.4 | 83.5 | 146.9 (one rerun) |
+| `gain` | 5.4 | 82.5 | 87.3 | 157.5 (one rerun) |
+| `wakeup` | 4.25 | 71.0 | 76.9 | 72.9 |
+| `powerdown` | 6.1 | 38.0 | 104.1 (one rerun) | 38.4 |
+| `offset`, 20 samples | 2.68 | 56.2 to 80.7, no rerun | | |
 
-The drawn cells pass the kit's DRC and LVS in `signoff/sar_adc_drawn.toml`,
-with one row on each cell alone at every corner. The project's own
-measurement of LU.b and the wide-metal spacing rules passes on every drawn
-cell. Both configurations end SIGNOFF PASS. The open item `hv_ratings`
-stands in `signoff/pending` after three recorded attempts, and the stretch
-rows are missed (datasheet, section 6.2). The design review,
-the design notes and the runs outside CI are in `doc/`.
+The converter runs took about 14500 CPU s, and CI as a whole 16899 CPU s
+and 40 minutes, against its aim of 11000 CPU s and 30 minutes. The rates
+are about 1.5 times those of the run before, from the supply resistance,
+the decoupling, the reruns and the load of the run itself, and the package
+inductance was left out of CI for the same reason (design notes, sections
+1.12, 1.15 and 1.16). The drawn cells pass the kit's DRC and LVS in
+`signoff/sar_adc_drawn.toml`, with one row on each cell alone at every
+corner. The project's own measurement of LU.b and the wide-metal spacing
+rules passes on every drawn cell. The row `hv_stress` stands open in
+`signoff/pending` after three recorded attempts, the switch delay at the
+crossing of ss devices and 85 C is open there too, and the stretch rows are
+missed (datasheet, section 6.2). The design review, the design notes and
+the runs outside CI are in `doc/`.
 
 ![drawn cells](doc/drawn_cells.png)
 
@@ -97,8 +121,10 @@ the design notes and the runs outside CI are in `doc/`.
 
 `make CORNER=slow_cold` runs the DC set at another corner. The runs outside
 CI are `make crossings`, `make -j5 overrange`, `make overrange_levels`,
-`make -j2 supply_order`, `make hv_ratings` and `make plots`, where `-j` runs the corners side by side. Their results are
-recorded in "sar_adc runs outside CI".
+`make -j2 supply_order`, `make -j3 package` and `make plots`, where `-j`
+runs the corners side by side. Their results are recorded in "sar_adc runs
+outside CI". Every bench, deck and bench command is in `benches/`, and
+`scripts/` holds the measurement library and the generators.
 
 ## 4. Integration
 
@@ -107,6 +133,8 @@ host and the safe input are in the datasheet, sections 2, 3 and 5. The
 input converts from 0.2 V to 1.4 V per side in range A and from 0 V to
 1.6 V in range B, and is safe from 0 V to 1.75 V and 2.1 V. There is no
 overrange detector, so an input above 1.6 V returns a code that reads low.
+Each supply and VSS is assumed to reach the macro through at most 2.5 nH
+and 0.65 Ohm, and the macro carries 176 pF of its own decoupling.
 
 ## 5. Tools
 
