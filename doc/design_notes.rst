@@ -525,8 +525,8 @@ VDDD stiff. It went away with VDDA stiff, with VSS stiff, and with every
 rail stiff. It therefore needs resistance in both the VDDA and the VSS path
 of the comparator at the instant its latch resolves, and the rsil model's
 current-density warning in the same run is no cause. The mechanism inside
-the comparator was not found, and the converter benches keep their gear
-rerun for it.
+the comparator was not found, and the converter benches keep a gear rerun
+for it (1.17).
 
 The same run read 255 for the centre of code 256 of range B at fast_hot,
 where the continuous code of that conversion is 256.00 and the model reads
@@ -536,6 +536,69 @@ error stays within the 2 LSB of the DC-set row. Its cause was not traced;
 the supply and ground bounce under the comparator at its decision is the
 first suspect, because the DC set with stiff rails read every code right
 at every corner.
+
+1.17 The stops at the decision are Newton failures, and their rerun
+-------------------------------------------------------------------
+
+The first gain run at fast_hot stops at 1.41689 us, 0.53 ns after a
+falling CLK edge, with a time step of 6.25e-21 s. That step is the
+minimum step of the run (5e-20 s for the 5 ns step limit) divided by 8,
+which ngspice sets only after a time point whose Newton iteration failed
+twice, the second time at the minimum step, so the stop is a Newton
+failure and not a truncation-error collapse. At that step every capacitor
+holds its node, and ngspice names no node and no device ("cause
+unrecorded"). Copies of the deck, cut at 1.43 us or 1.45 us, were run
+(``ngspice -b`` on copies of the ``signoff sim`` run folder, gain at
+fast_hot) as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Result
+   * - as run, trapezoidal at reltol 1e-3
+     - stops at 1.41689 us
+   * - 100 iterations a time point instead of 10; gmin 1e-15
+     - stops at the same instant
+   * - package inductances taken out rather than set to 0 H
+     - stops at the same instant
+   * - 1e15 ohm from every node to ground
+     - stops at the same instant
+   * - 1 aF on every node inside the comparator; 1 aF on each rail
+     - stops at the same instant
+   * - the DAC's unit capacitors lumped (3.5), which is the same circuit
+     - stops at the same instant
+   * - trapezoidal with damping (xmu 0.3 to 0.49); gear at reltol 1e-3
+     - runs through
+   * - the comparator's VDDA, its VSS or both on a stiff source
+     - runs through
+   * - the equalizer or the reset followers of the comparator left out
+     - runs through
+   * - 1 aF on every node (cshunt), or on every node of the cells or of
+       the kit's logic cells alone
+     - runs through
+
+The changes that leave the circuit's trajectory exactly as it was keep
+the stop at the same instant, and every change that moves the trajectory
+by a part in a thousand takes it away there. The damped runs show where
+it goes: the whole gain run at fast_hot with xmu 0.4 stopped at 1.6045 us,
+at the next decision of that conversion, and two of the three DC-set runs
+at fast_hot stopped, where one had before. The lumped DAC, which is exact
+without mismatch, stopped the second gain run at typical at 1.47969 us,
+which had run through before. The stop is therefore a rare Newton failure
+at the instant the latch resolves, which a small change of the path moves
+from one decision to another; the device whose iteration fails was not
+found, since ngspice records none. With the DAC lumped, the first gain run
+at fast_hot reached its stop in 52 s of CPU where it had taken 74 s.
+
+A stopped run is now run again with gear at reltol 1e-3, and only if that
+stops too with gear at reltol 1e-4. On the gain bench at typical, the same
+circuit with gear at reltol 1e-3 gave every residue within 6 uV (0.003 LSB)
+and every continuous code within 0.01 LSB of the trapezoidal run, and the
+ratio 0.750004 against 0.750009, at 69.7 s of CPU per simulated us against
+57.1 s (``signoff sim signoff/sar_adc.toml gain``, both on a machine that
+ran other simulations). Gear at reltol 1e-4 had taken about four times the
+trapezoidal CPU.
 
 2. Analog blocks
 ================
@@ -1355,6 +1418,30 @@ same voltage. The 2052 cap_cmim units of the DAC, each a 55 mohm resistor
 and a capacitor in the kit's model, take about a quarter of the matrix load
 time of an offset run, as a run with the resistors taken out showed, but
 they are the kit's device and stay.
+
+3.5 DAC units lumped in the runs without mismatch
+-------------------------------------------------
+
+Each of the 1026 units of an array is its own cap_cmim instance, so that
+each takes its own mismatch draw in the offset samples. A run at a corner
+without mismatch gives every unit the same value, and then a group of m
+units in parallel is the same circuit as one cap_cmim instance with m
+units, which ngspice expands to one resistor of 55 mohm / m and one
+capacitor of m units. The converter benches therefore write the netlist
+of such a run with the DAC's unit lines grouped by their nodes and size
+(``converter::lumped_cdac``), and keep every unit where the run's header
+selects a mismatch section of the kit's capacitor corners or names none.
+The drawn cells and every other line of the netlist are as extracted.
+
+On the first gain run at fast_hot the lumped DAC gave the same top plates
+as the units within 2.5 uV up to 1.45 us (0.001 LSB), and the run reached
+its stop at 1.41689 us, the same instant, in 52 s of CPU where it had taken
+74 s. The whole gain bench at typical read the same codes, every continuous
+code within 0.01 LSB and the ratio 0.750001 against 0.750009 (one run
+rerun with gear at reltol 1e-3, 1.17), and the DC set at fast_hot ran at
+44.4 s of CPU per simulated us with no rerun, where CI had read 146.9 s
+with one gear rerun at reltol 1e-4 (``signoff sim signoff/sar_adc.toml
+gain`` and ``dc_set``, with up to eight runs on the machine).
 
 4. Benches
 ==========

@@ -9,7 +9,7 @@ namespace eval converter {
     variable dir     ""
     variable rows    {}
     variable options ".option method=trap reltol=1e-3"
-    variable retry   ".option method=gear reltol=1e-4"
+    variable retries {".option method=gear reltol=1e-3" ".option method=gear reltol=1e-4"}
 }
 
 proc converter::write_file {path text} {
@@ -25,8 +25,64 @@ proc converter::read_file {path} {
     return $text
 }
 
+# Whether a run's header draws capacitor mismatch: true when it selects a
+# mismatch section of the kit's capacitor corners, and also when it names no
+# capacitor corner at all, so that an unknown header keeps every unit.
+proc converter::cap_mismatch {header} {
+    if {![regexp -line {cornerCAP\.lib\s+(\S+)\s*$} $header -> section]} {
+        return 1
+    }
+    return [string match *_mismatch $section]
+}
+
+# The netlist with each group of the DAC's unit capacitors as one cap_cmim
+# instance of m units. The units are separate instances so that each takes
+# its own mismatch draw; without mismatch they are identical, and a group of
+# m in parallel is the same circuit with about 2000 fewer nodes and
+# elements. Only unit lines of the form "NAME PLUS MINUS cap_cmim w=W l=L"
+# are grouped, by their nodes and size, and a netlist without such a line
+# in a cdac subcircuit fails.
+proc converter::lumped_cdac {text} {
+    set out {}
+    set inside 0
+    set grouped 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+cdac\s} $line]} {
+            set inside 1
+            set groups [dict create]
+            lappend out $line
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set index 0
+            dict for {key count} $groups {
+                lassign $key plus minus w l
+                lappend out "xunits_$index $plus $minus cap_cmim w=$w l=$l m=$count"
+                incr index
+            }
+            set inside 0
+            lappend out $line
+            continue
+        }
+        if {$inside && [regexp -nocase {^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s*$} $line -> plus minus w l]} {
+            dict incr groups [list $plus $minus $w $l]
+            incr grouped
+            continue
+        }
+        lappend out $line
+    }
+    if {$inside} {
+        error "converter: the cdac subcircuit has no .ends"
+    }
+    if {$grouped == 0} {
+        error "converter: no cap_cmim unit in a cdac subcircuit of the netlist"
+    }
+    return [join $out \n]
+}
+
 # Run folder with its own .spiceinit, since ngspice reads it from the folder
-# it starts in, and the harness with the project root filled in.
+# it starts in, and the harness with the project root filled in. A run
+# without capacitor mismatch simulates the DAC with its unit groups lumped.
 # The package inductance is 0 in every bench of CI and 2.5 nH a pin where
 # the bench asks for the whole package.
 proc converter::setup {{package 0}} {
@@ -46,6 +102,11 @@ proc converter::setup {{package 0}} {
     set harness [string map [list \$ROOT $root \$VDDD_DELTA $delta \$PACKAGE_L $inductance] \
         [read_file [file join $root benches converter.inc]]]
     write_file [file join $dir converter.inc] $harness
+    set netlist [read_file $env(SIGNOFF_NETLIST)]
+    if {![cap_mismatch [read_file $env(SIGNOFF_HEADER)]]} {
+        set netlist [lumped_cdac $netlist]
+    }
+    write_file [file join $dir netlist.spice] $netlist
 }
 
 # One deck on the analog core and the harness. The body holds the stimulus,
@@ -59,7 +120,7 @@ proc converter::deck {name title body} {
     write_file [file join $dir $name.sp] [join [list \
         "* $title" \
         ".include $env(SIGNOFF_HEADER)" \
-        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $dir netlist.spice]" \
         ".include $stdcells" \
         ".include $root/spice/phase_drive.spice" \
         ".include $root/spice/sar_core.spice" \
@@ -105,29 +166,42 @@ proc converter::start {names urgent} {
     return $stopped
 }
 
-# A run that stops is run once more with gear at reltol 1e-4, which the bench
-# says, and its CPU time is added to the run's own. A second stop fails the
-# bench.
+# A run that stops is run again with gear at reltol 1e-3, and if that stops
+# too, with gear at reltol 1e-4; the bench says so, and the CPU time of each
+# stopped attempt is added to the run's own. A stop on the last rung fails
+# the bench. Gear at 1e-3 takes about 1.2 times the CPU of the first attempt
+# where gear at 1e-4 took about four times (design notes, section 1.17).
 proc converter::run {names {urgent {}}} {
     variable dir
     variable options
-    variable retry
+    variable retries
     set stopped [start $names $urgent]
-    foreach name $stopped {
-        puts "note: run $name stopped, rerun with gear at reltol 1e-4"
-        file rename -force [file join $dir $name.log] [file join $dir $name.stopped.log]
-        file rename -force [file join $dir $name.cpu] [file join $dir $name.stopped.cpu]
-        set deck [read_file [file join $dir $name.sp]]
-        set deck [string map [list $options $retry] $deck]
-        write_file [file join $dir $name.sp] $deck
+    set reruns 0
+    set attempt 0
+    set current $options
+    foreach retry $retries {
+        if {![llength $stopped]} {
+            break
+        }
+        incr attempt
+        foreach name $stopped {
+            puts "note: run $name stopped, rerun with [string map {".option method=" ""} $retry]"
+            file rename -force [file join $dir $name.log] [file join $dir $name.stopped$attempt.log]
+            file rename -force [file join $dir $name.cpu] [file join $dir $name.stopped$attempt.cpu]
+            set deck [read_file [file join $dir $name.sp]]
+            if {[string first $current $deck] < 0} {
+                error "converter: run $name does not hold '$current'"
+            }
+            write_file [file join $dir $name.sp] [string map [list $current $retry] $deck]
+            incr reruns
+        }
+        set current $retry
+        set stopped [start $stopped $urgent]
     }
     if {[llength $stopped]} {
-        set again [start $stopped $urgent]
-        if {[llength $again]} {
-            error "ngspice run [join $again {, }] stopped twice, see [file join $dir [lindex $again 0].log]"
-        }
+        error "ngspice run [join $stopped {, }] stopped on every method, see [file join $dir [lindex $stopped 0].log]"
     }
-    puts "reruns = [llength $stopped]"
+    puts "reruns = $reruns"
     set result {}
     foreach name $names {
         dict set result $name [read_file [file join $dir $name.log]]
@@ -221,15 +295,13 @@ proc converter::comparator_pattern {codes first period} {
 }
 
 # CPU seconds of the ngspice child, from the second line of the shell's
-# times, with those of a stopped first attempt
+# times, with those of its stopped attempts
 proc converter::cpu_seconds {name} {
     variable dir
     set total 0.0
-    foreach file [list $name.stopped.cpu $name.cpu] {
+    set files [lsort [glob -nocomplain -directory $dir -tails $name.stopped*.cpu]]
+    foreach file [concat $files [list $name.cpu]] {
         set path [file join $dir $file]
-        if {$file eq "$name.stopped.cpu" && ![file exists $path]} {
-            continue
-        }
         set lines [split [string trim [read_file $path]] \n]
         if {[llength $lines] != 2} {
             error "no CPU time for run $name"

@@ -28,6 +28,37 @@ test pattern-range {a code beyond 10 bits fails} -body {
 } -returnCodes error -match glob -result {*not a 10-bit code*}
 
 #-------------------------------------------------------------------------------
+# DAC units grouped for runs without mismatch
+#-------------------------------------------------------------------------------
+
+set units [converter::read_file [file join $cases cdac_units.spice]]
+
+test lumped-known {units on the same nodes and of the same size become one instance of m units} -body {
+    lrange [split [converter::lumped_cdac $units] \n] 4 10
+} -result {{.subckt cdac top b1 b0 bd vss} {xcw top vss cparasitic c=10f} {xunits_0 top b1 cap_cmim w=1.5u l=1.5u m=2} {xunits_1 top b0 cap_cmim w=1.5u l=1.5u m=1} {xunits_2 top bd cap_cmim w=1.5u l=1.5u m=1} {xunits_3 top b1 cap_cmim w=2u l=2u m=1} {.ends cdac}}
+
+test lumped-outside {a capacitor outside the cdac subcircuit stays} -body {
+    lrange [split [converter::lumped_cdac $units] \n] 0 3
+} -result {{* cdac_units.spice   a short DAC netlist for the unit grouping of converter.tcl} {.subckt other a b} {xc0 a b cap_cmim w=1.5u l=1.5u} {.ends other}}
+
+test lumped-no-ends {a cdac subcircuit without its end fails} -body {
+    converter::lumped_cdac [string map {".ends cdac" ""} $units]
+} -returnCodes error -match glob -result {*has no .ends*}
+
+test lumped-no-units {a netlist without DAC units fails} -body {
+    converter::lumped_cdac ".subckt cdac top b0\nxc top b0 cparasitic c=1f\n.ends cdac"
+} -returnCodes error -match glob -result {*no cap_cmim unit*}
+
+test mismatch-section {a mismatch section of the capacitor corners keeps the units} -body {
+    list [converter::cap_mismatch ".lib /kit/cornerCAP.lib cap_typ_mismatch"] \
+        [converter::cap_mismatch ".lib /kit/cornerCAP.lib cap_bcs\n.temp 85"]
+} -result {1 0}
+
+test mismatch-unknown {a header without capacitor corners keeps the units} -body {
+    converter::cap_mismatch ".lib /kit/cornerMOSlv.lib mos_tt"
+} -result 1
+
+#-------------------------------------------------------------------------------
 # CPU time from the shell's times
 #-------------------------------------------------------------------------------
 
@@ -38,6 +69,10 @@ test cpu-known {user and system time of the child are added} -body {
 test cpu-rerun {a stopped first attempt adds its CPU time} -body {
     format %.2f [converter::cpu_seconds times_rerun]
 } -result {137.48}
+
+test cpu-two-reruns {both stopped attempts add their CPU time} -body {
+    format %.2f [converter::cpu_seconds times_twice]
+} -result {178.98}
 
 test cpu-garbled {a field without minutes and seconds fails} -body {
     converter::cpu_seconds times_garbled
