@@ -600,6 +600,20 @@ ratio 0.750004 against 0.750009, at 69.7 s of CPU per simulated us against
 ran other simulations). Gear at reltol 1e-4 had taken about four times the
 trapezoidal CPU.
 
+The DC set at fast_hot with the lumped DAC (3.5) read 255 for the centre of
+code 256 in both ranges with the trapezoidal rule, and 256 in both with
+gear at reltol 1e-3 on the same circuit, neither run stopping, where the
+model reads 256.00 (``signoff sim signoff/sar_adc.toml dc_set --corner
+fast_hot``, the second with the first method set to gear). The half-LSB
+decision error of 1.16 is therefore the trapezoidal rule's at the
+comparator's regeneration and not the circuit's, as the damped rule's
+codes in 1.8 were. Gear at reltol 1e-3 for every run took 65 s of CPU per
+simulated us on that DC set against 44.4 s, 1.2 to 1.5 times over the
+benches tried, which the CI budget does not hold, so the runs keep the
+trapezoidal rule. The continuous codes of the model agreement, the gain
+and the sine carry the residue of the last decision and are not moved by
+it; the DC-set error at fast_hot reads 1 LSB from it, against the row's 2.
+
 2. Analog blocks
 ================
 

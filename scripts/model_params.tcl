@@ -742,10 +742,7 @@ proc model_params::dac_deck {cdac core} {
     set w      [dict get $cdac unit_w]
     set l      [dict get $cdac unit_l]
     set units  [dict get $cdac units]
-    set total  0
-    foreach count [dict values $units] {
-        incr total $count
-    }
+    set total  [threshold::unit_total $cdac]
     set group  [dict get $units 9]
     set rest   [expr {$total - $group}]
     set bottom [dict get $cdac bottom_par 9]

@@ -92,6 +92,15 @@ proc threshold::evaluate_at {cycle} {
     expr {$first + ($cycle - 1) * $period}
 }
 
+# All units of one array, from the group counts of model_params::read_cdac
+proc threshold::unit_total {cdac} {
+    set total 0
+    foreach count [dict values [dict get $cdac units]] {
+        incr total $count
+    }
+    return $total
+}
+
 # Netlist lines of a threshold run. The history is a list of inputs, one a
 # cycle, and the last cycle converts input. Inputs are in volts, differential
 # at the bottom plates.
@@ -107,10 +116,7 @@ proc threshold::deck_lines {history input cdac {subckt comparator}} {
     set w     [dict get $cdac unit_w]
     set l     [dict get $cdac unit_l]
     set wire  [dict get $cdac top_wire]
-    set units 0
-    foreach count [dict values [dict get $cdac units]] {
-        incr units $count
-    }
+    set units [unit_total $cdac]
 
     # bottom-plate steps, one at the start of each reset
     foreach value [concat $history [list $input]] {

@@ -19,6 +19,15 @@ proc ideal {thresholds inputs} {
 # Bisection
 #-------------------------------------------------------------------------------
 
+
+test unit-total-known {the units of every group add up} -body {
+    threshold::unit_total {units {9 512 8 256 d 1} unit_w 1.5u}
+} -result 769
+
+test unit-total-missing {a description without unit counts fails} -body {
+    threshold::unit_total {unit_w 1.5u}
+} -returnCodes error -match glob -result {*not known in dictionary*}
+
 test steps-known {steps from 1 LSB either side to 2 uV} -body {
     threshold::steps -2.34375e-3 2.34375e-3 2e-6
 } -result 12
