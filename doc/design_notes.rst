@@ -537,8 +537,8 @@ the supply and ground bounce under the comparator at its decision is the
 first suspect, because the DC set with stiff rails read every code right
 at every corner.
 
-1.17 The stops at the decision are Newton failures, and their rerun
--------------------------------------------------------------------
+1.17 The stops at the decision, and gear from the start
+-------------------------------------------------------
 
 The first gain run at fast_hot stops at 1.41689 us, 0.53 ns after a
 falling CLK edge, with a time step of 6.25e-21 s. That step is the
@@ -591,28 +591,32 @@ from one decision to another; the device whose iteration fails was not
 found, since ngspice records none. With the DAC lumped, the first gain run
 at fast_hot reached its stop in 52 s of CPU where it had taken 74 s.
 
-A stopped run is now run again with gear at reltol 1e-3, and only if that
-stops too with gear at reltol 1e-4. On the gain bench at typical, the same
-circuit with gear at reltol 1e-3 gave every residue within 6 uV (0.003 LSB)
-and every continuous code within 0.01 LSB of the trapezoidal run, and the
-ratio 0.750004 against 0.750009, at 69.7 s of CPU per simulated us against
-57.1 s (``signoff sim signoff/sar_adc.toml gain``, both on a machine that
-ran other simulations). Gear at reltol 1e-4 had taken about four times the
-trapezoidal CPU.
+On the gain bench at typical, the same circuit with gear at reltol 1e-3
+gave every residue within 6 uV (0.003 LSB) and every continuous code
+within 0.01 LSB of the trapezoidal run, and the ratio 0.750004 against
+0.750009, at 69.7 s of CPU per simulated us against 57.1 s (``signoff sim
+signoff/sar_adc.toml gain``, both on a machine that ran other
+simulations). Gear at reltol 1e-4 takes about four times the trapezoidal
+CPU.
 
 The DC set at fast_hot with the lumped DAC (3.5) read 255 for the centre of
 code 256 in both ranges with the trapezoidal rule, and 256 in both with
 gear at reltol 1e-3 on the same circuit, neither run stopping, where the
 model reads 256.00 (``signoff sim signoff/sar_adc.toml dc_set --corner
-fast_hot``, the second with the first method set to gear). The half-LSB
-decision error of 1.16 is therefore the trapezoidal rule's at the
-comparator's regeneration and not the circuit's, as the damped rule's
-codes in 1.8 were. Gear at reltol 1e-3 for every run took 65 s of CPU per
-simulated us on that DC set against 44.4 s, 1.2 to 1.5 times over the
-benches tried, which the CI budget does not hold, so the runs keep the
-trapezoidal rule. The continuous codes of the model agreement, the gain
-and the sine carry the residue of the last decision and are not moved by
-it; the DC-set error at fast_hot reads 1 LSB from it, against the row's 2.
+fast_hot``). The half-LSB decision error of 1.16 is therefore the
+trapezoidal rule's at the comparator's regeneration and not the circuit's,
+as the damped rule's codes of 1.8 were. Gear at reltol 1e-3 took 65 s of
+CPU per simulated us on that DC set against 44.4 s.
+
+With the trapezoidal rule first and gear at reltol 1e-3 as its rerun, four
+of the eleven runs of this section stopped (one of each gain bench, two of
+the four sine runs at typical, one at 4.3 us of 4.7), and each lost the
+CPU it had spent before its stop. The five runs with gear at reltol 1e-3
+first did not stop. The converter runs therefore use gear at reltol 1e-3
+from the start, at 1.2 to 1.5 times the CPU of an undisturbed trapezoidal
+run, which reads the half-LSB decisions right, removes the lost attempts
+and keeps the longest run to its own length. A run that stops is rerun
+with gear at reltol 1e-4.
 
 2. Analog blocks
 ================
@@ -1336,7 +1340,7 @@ cores.
 The top plates of the trapezoidal run agree with gear at 1e-4 within 20 uV
 at every trial of that conversion, which is below 0.01 LSB, and both give
 code 0. The converter decks therefore run trapezoidal at reltol 1e-3 with a
-5 ns step limit. Looser voltage and charge tolerances raised the number of
+5 ns step limit. (They have since run gear at reltol 1e-3, 1.17.) Looser voltage and charge tolerances raised the number of
 points and were dropped. The rate is still about four times the 40 s
 target.
 

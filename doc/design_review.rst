@@ -281,8 +281,9 @@ test or run that covers it.
      - A fixed-seed run that stops fails CI on every landing.
      - moderate
      - The causes found (design notes, 1.3, 1.6, 1.7 and 3.3), and a run
-       that still stops is rerun with gear at reltol 1e-3, and then at
-       1e-4, which the bench prints as ``reruns`` (design notes, 1.17).
+       that still stops, with gear at reltol 1e-3, is rerun with gear at
+       reltol 1e-4, which the bench prints as ``reruns`` (design notes,
+       1.17).
      - The offset rows with all 20 samples (CI).
 
 4. Findings of the review of the signed-off design

@@ -8,8 +8,8 @@ namespace eval converter {
     variable root    [pwd]
     variable dir     ""
     variable rows    {}
-    variable options ".option method=trap reltol=1e-3"
-    variable retries {".option method=gear reltol=1e-3" ".option method=gear reltol=1e-4"}
+    variable options ".option method=gear reltol=1e-3"
+    variable retries {".option method=gear reltol=1e-4"}
 }
 
 proc converter::write_file {path text} {
@@ -126,8 +126,9 @@ proc converter::deck {name title body} {
         ".include $root/spice/sar_core.spice" \
         ".include converter.inc" \
         "" \
-        "* Trapezoidal integration at reltol 1e-3 keeps the whole converter within" \
-        "* the run budget. It agrees with gear at 1e-4 on the top plates to 0.01 LSB." \
+        "* Gear integration at reltol 1e-3 keeps the whole converter within the run" \
+        "* budget, and reads the comparator's half-LSB decisions at fast_hot as gear" \
+        "* at 1e-4 does, where the trapezoidal rule misread them (design notes, 1.17)." \
         "* Every run starts from 0 V on every node with the supplies on (uic), as at" \
         "* power-up, because KLU finds the operating point singular at slow_cold." \
         $options \
@@ -166,11 +167,9 @@ proc converter::start {names urgent} {
     return $stopped
 }
 
-# A run that stops is run again with gear at reltol 1e-3, and if that stops
-# too, with gear at reltol 1e-4; the bench says so, and the CPU time of each
-# stopped attempt is added to the run's own. A stop on the last rung fails
-# the bench. Gear at 1e-3 takes about 1.2 times the CPU of the first attempt
-# where gear at 1e-4 took about four times (design notes, section 1.17).
+# A run that stops is run again with gear at reltol 1e-4, and the bench
+# says so; the CPU time of each stopped attempt is added to the run's own.
+# A stop on the last method of the list fails the bench.
 proc converter::run {names {urgent {}}} {
     variable dir
     variable options
