@@ -32,16 +32,6 @@ converter::setup [expr {$argv eq "package"}]
 # 1.635 + n us. Input and range step at 1.64 + n us, after the report and
 # before the next tracking phase.
 
-proc step_pwl {values} {
-    set points [list 0 [lindex $values 0]]
-    set time 1.64
-    foreach previous [lrange $values 0 end-1] value [lrange $values 1 end] {
-        lappend points [format %.2fu $time] $previous [format %.3fu [expr {$time + 0.001}]] $value
-        set time [expr {$time + 1.0}]
-    }
-    return "pwl([join $points])"
-}
-
 # Supply and ground bounce over the conversions up to stop (us)
 # Each rail is read against the macro's own VSS, and its figure is the swing
 # about its mean. VSS is read against the board ground.
@@ -79,9 +69,9 @@ foreach part $parts {
         lappend level [expr {$range eq "A" ? 0 : $vdd}]
     }
     set stop  [format %.2f [expr {0.70 + [llength $part] / 2}]]
-    set plus  [step_pwl $plus]
-    set minus [step_pwl $minus]
-    set level [step_pwl $level]
+    set plus  [converter::step_pwl $plus]
+    set minus [converter::step_pwl $minus]
+    set level [converter::step_pwl $level]
     set bounce [bounce_measures $rails $stop]
     set host [converter::host 0]
     converter::deck $name "dc_set: [join $part]" [subst -nocommands {

@@ -616,7 +616,7 @@ first did not stop. The converter runs therefore use gear at reltol 1e-3
 from the start, at 1.2 to 1.5 times the CPU of an undisturbed trapezoidal
 run, which reads the half-LSB decisions right, removes the lost attempts
 and keeps the longest run to its own length. A run that stops is rerun
-with gear at reltol 1e-4.
+with gear at reltol 5e-4, and if that stops too at 1e-4 (3.4).
 
 2. Analog blocks
 ================
@@ -1428,6 +1428,63 @@ Clean-clone CI of commit aa18c5f then took 1620 s on eight cores with
 nothing else running, one offset sample rerun with gear included, within
 the 30 minutes. Its rates are in the README.
 
+The package resistance, the decoupling, the pin capacitance, the rated
+level shifters and the comparator's reset devices then took CI to 16899 CPU
+s and 2404 s on commit 48f78dd, and 19810 CPU s and 2727 s on commit
+c97b008, against 11000 CPU s and 30 minutes; the converter runs were about
+14500 CPU s of the first. The following attempts were made against that
+budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Effect
+     - Kept
+   * - The DAC's unit groups lumped in the runs without mismatch (3.5)
+     - 29 % less CPU to the same instant of a gain run at fast_hot, top
+       plates within 2.5 uV
+     - yes
+   * - Trapezoidal with damping (xmu 0.3 to 0.49)
+     - moved the stops to other decisions (1.17)
+     - no
+   * - Gear at reltol 1e-3 from the start, gear at 1e-4 for a stopped run
+       (1.17)
+     - clean-clone CI of commit ae818b4 exited 0 after 1790 s and 13618 CPU
+       s, the converter runs 11975 CPU s; two runs at slow_cold stopped and
+       were rerun at 1e-4 (a DC-set run at 3.542 us, where ngspice named
+       node vdda, and a power-down run at 1.230 us)
+     - yes
+   * - Gear at reltol 1e-3 with xtrtol 4 (1.8)
+     - the DC set at fast_hot read 255, 255 and 511 for codes 256 of both
+       ranges and 512 of range B, at 44.4 s of CPU per simulated us against
+       65 s
+     - no
+   * - Gear at reltol 1e-3 with xtrtol 2
+     - the gain bench at typical read every continuous code as without it
+       at 51.2 s against 69.7 s per simulated us, but all three DC-set runs
+       at fast_hot stopped
+     - no
+   * - Gear at reltol 5e-4 as the first rerun
+     - the DC-set run that stopped at slow_cold ran past its stop in 238 s
+       of CPU, where gear at 1e-4 had taken four times the first attempt's
+       rate
+     - yes
+   * - The gain bench in one run a corner, four conversions after one
+       wake-up, instead of two runs of two
+     - 4.68 us a corner instead of 5.36 us
+     - yes
+
+Eight copies of the same 0.5 us converter deck run at once took 24.1 s of
+CPU each, sixteen at once 23.5 s, and one alone 17.5 s. The CPU that CI
+prints therefore carries a factor of about 1.4 for running eight at once,
+which fewer parallel jobs would remove only by lengthening the wall time
+past its 30 minutes. In that deck 87 % of the time is the device load
+(``rusage`` in ngspice: 14.5 s of 16.7 s, 4941 equations, 1261 time
+points, 273 of them rejected), so the rate follows the 866 devices and the
+points; 3600 points a simulated us fall within 7.5 ns after the CLK edges,
+where the code bits switch and the comparator decides.
+
 Merging keeps every extracted capacitance and hands each group of fingers
 to the model as one device with ng fingers. In a short deck at typical, a
 merged sw_in_16 charging 1 pF from 0 V towards 1.6 V reached 1.5 V at
@@ -1460,6 +1517,16 @@ rerun with gear at reltol 1e-3, 1.17), and the DC set at fast_hot ran at
 44.4 s of CPU per simulated us with no rerun, where CI had read 146.9 s
 with one gear rerun at reltol 1e-4 (``signoff sim signoff/sar_adc.toml
 gain`` and ``dc_set``, with up to eight runs on the machine).
+
+The plan kept the DAC as units because merging them with the kit's m had
+saved only 8 % of a 1.7 us run of the first cut and moved the top plates
+by up to 30 mV (architecture, section 5). That first cut had about 2000
+PSP devices, whose evaluation took 86 % of its time; the present deck has
+866, so the DAC's 2052 resistor and capacitor pairs are a larger share of
+it. The 30 mV of that run could not be reproduced here: the lumped DAC
+moved the top plates by at most 2.5 uV, and the record of how that run
+merged the units does not exist, so its cause was not traced. The netlist
+of the DAC keeps every unit, and the offset samples simulate them all.
 
 4. Benches
 ==========

@@ -282,8 +282,8 @@ test or run that covers it.
      - moderate
      - The causes found (design notes, 1.3, 1.6, 1.7 and 3.3), and a run
        that still stops, with gear at reltol 1e-3, is rerun with gear at
-       reltol 1e-4, which the bench prints as ``reruns`` (design notes,
-       1.17).
+       reltol 5e-4 and then 1e-4, which the bench prints as ``reruns``
+       (design notes, 1.17 and 3.4).
      - The offset rows with all 20 samples (CI).
 
 4. Findings of the review of the signed-off design

@@ -9,7 +9,7 @@ namespace eval converter {
     variable dir     ""
     variable rows    {}
     variable options ".option method=gear reltol=1e-3"
-    variable retries {".option method=gear reltol=1e-4"}
+    variable retries {".option method=gear reltol=5e-4" ".option method=gear reltol=1e-4"}
 }
 
 proc converter::write_file {path text} {
@@ -167,9 +167,9 @@ proc converter::start {names urgent} {
     return $stopped
 }
 
-# A run that stops is run again with gear at reltol 1e-4, and the bench
-# says so; the CPU time of each stopped attempt is added to the run's own.
-# A stop on the last method of the list fails the bench.
+# A run that stops is run again with gear at reltol 5e-4, and if that stops
+# too, at 1e-4; the bench says so, and the CPU time of each stopped attempt
+# is added to the run's own. A stop on the last method fails the bench.
 proc converter::run {names {urgent {}}} {
     variable dir
     variable options
@@ -255,6 +255,18 @@ proc converter::host {pd} {
         "vclk    clk_s   0 pulse(0 {vdd} 10n 100p 100p 31.15n 62.5n)" \
         "vrst    rst_s   0 pwl(0 0 40n 0 40.1n {vdd})" \
         "vpd     pd_s    0 $pd"] \n]
+}
+
+# PWL of a value that steps at 1.64 + n us, after the report of conversion n
+# and before the next tracking phase, from each value of a list to the next
+proc converter::step_pwl {values} {
+    set points [list 0 [lindex $values 0]]
+    set time 1.64
+    foreach previous [lrange $values 0 end-1] value [lrange $values 1 end] {
+        lappend points [format %.2fu $time] $previous [format %.3fu [expr {$time + 0.001}]] $value
+        set time [expr {$time + 1.0}]
+    }
+    return "pwl([join $points])"
 }
 
 # Transient to stop (us) that writes the conversion records of a run

@@ -28,6 +28,18 @@ test pattern-range {a code beyond 10 bits fails} -body {
 } -returnCodes error -match glob -result {*not a 10-bit code*}
 
 #-------------------------------------------------------------------------------
+# Input steps between conversions
+#-------------------------------------------------------------------------------
+
+test step-known {each value steps to the next 1 ns after 1.64 + n us} -body {
+    converter::step_pwl [list 0.91 -0.73 "{vdd}"]
+} -result {pwl(0 0.91 1.64u 0.91 1.641u -0.73 2.64u -0.73 2.641u {vdd})}
+
+test step-single {a single value holds} -body {
+    converter::step_pwl {0.8}
+} -result {pwl(0 0.8)}
+
+#-------------------------------------------------------------------------------
 # DAC units grouped for runs without mismatch
 #-------------------------------------------------------------------------------
 
