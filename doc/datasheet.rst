@@ -279,7 +279,7 @@ of the specification. The passives follow the process corner.
 --------------------------
 
 The rows of sections 4.3 to 4.5 come from ``.ci/run`` on a clean clone of
-commit 48f78dd, which exited 0 after 2404 s on eight cores, with SIGNOFF
+commit e915c0d, which exited 0 after 1673 s on eight cores, with SIGNOFF
 PASS on the drawn configuration and SIGNOFF OPEN on the macro's, whose only
 failing row (``hv_stress``) stands in ``signoff/pending``. The transistor
 runs take each supply and VSS through the package's resistance. The model's
@@ -366,27 +366,27 @@ VDDD figure.
      - transistors, ``sine``
    * - Power at 1 MS/s (uW)
      - at most 250
-     - 112.7
+     - 112.5
      -
      -
      - transistors, ``sine``
    * - of which VDDA, VDDH, VREFP, VDDD (uW)
      -
-     - 21.27, 38.05, 9.71, 29.47
-     - 21.26, 52.36, 9.62, 29.47
+     - 21.23, 52.24, 9.60, 29.47
+     -
      -
      -
    * - DC set within ideal, both ranges, range ends and major carries (LSB)
      - at most 2
      - 0
      - 0
-     - 1
+     - 0
      - transistors, ``dc_set``
    * - Gain ratio, range B to range A (0.75 from the netlist)
      - 0.74625 to 0.75375
-     - 0.750009
-     - 0.750005
-     - 0.750018
+     - 0.750003
+     - 0.750001
+     - 0.750013
      - transistors, ``gain``
    * - Untrimmed offset, range A and range B, mean minus and plus 3 sigma (LSB)
      - within 10
@@ -402,9 +402,9 @@ VDDD figure.
      - transistors, ``wakeup``
    * - Power-down current, analog, reference and VDDH rails (uA)
      - at most 1
-     - 0.0224
+     - 0.0222
      - 0.0097
-     - 0.0883
+     - 0.0886
      - transistors, ``powerdown``
    * - VCM buffer phase margin with its DAC load, worst of two loads (deg)
      - at least 60

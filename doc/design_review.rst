@@ -342,8 +342,10 @@ yet, the table says so and names the section of the plan that builds it.
        impedance, with the macro's decoupling block (design notes, 1.10 and
        1.11); 1 pF on each input pin. CI runs the package's resistance
        without its inductance, which doubled the CPU time and stopped a
-       run (1.15); the new stops at the comparator's decision are recorded
-       and not explained (1.16).
+       run (1.15); the new stops at the comparator's decision are Newton
+       failures whose device ngspice does not name (1.16 and 1.17), and
+       the runs integrate with gear, which stops less often and reads the
+       half-LSB decisions at fast_hot that the trapezoidal rule misread.
      - The converter and block benches as rerun (CI), own rows on the DC
        set's supply bounce, and ``make package`` for the DC set with the
        inductance, outside CI.

@@ -38,7 +38,7 @@ included.
 ## 2. Results
 
 The following table gives the main figures of the whole of `.ci/run` on a
-clean clone of commit 48f78dd, which exited 0 after 2404 s and 16899 CPU s
+clean clone of commit e915c0d, which exited 0 after 1673 s and 12514 CPU s
 on eight cores. It ended SIGNOFF PASS on `signoff/sar_adc_drawn.toml` and
 SIGNOFF OPEN on `signoff/sar_adc.toml`, whose only failing row, `hv_stress`,
 stands in `signoff/pending`. The datasheet
@@ -54,13 +54,13 @@ its parameters from block simulations at the same corner.
 |---|---|---|---|---|---|
 | SNDR, 16-sample sine at 7/16 of 1 MS/s, range A, continuous codes (dB) | at least 56 | 61.45 | | | transistors |
 | SNDR near Nyquist, 4096 samples, range A and range B (dB) | at least 56 | 58.95, 58.95 | 59.16, 59.14 | 58.91, 58.81 | model |
-| Power at 1 MS/s (uW) | at most 250 | 112.7 | | | transistors |
-| DC-set error, both ranges (LSB) | at most 2 | 0 | 0 | 1 | transistors |
+| Power at 1 MS/s (uW) | at most 250 | 112.5 | | | transistors |
+| DC-set error, both ranges (LSB) | at most 2 | 0 | 0 | 0 | transistors |
 | Model against transistors on the DC set, continuous codes (LSB) | at most 1 | 0.02 | 0.01 | 0.10 | both |
-| Gain ratio, range B to range A | 0.74625 to 0.75375 | 0.750009 | 0.750005 | 0.750018 | transistors |
+| Gain ratio, range B to range A | 0.74625 to 0.75375 | 0.750003 | 0.750001 | 0.750013 | transistors |
 | Offset, both ranges, mean minus and plus 3 sigma (LSB) | within 10 | -4.44 to 4.74 | | | transistors |
 | Wake-up to a code within 1 LSB of the settled one (us) | at most 2 | 1.598 | 1.598 | 1.598 | transistors |
-| Power-down current (uA) | at most 1 | 0.0224 | 0.0097 | 0.0883 | transistors |
+| Power-down current (uA) | at most 1 | 0.0222 | 0.0097 | 0.0886 | transistors |
 | VCM buffer phase margin (deg) | at least 60 | 72.7 | 75.0 | 70.5 | transistors |
 | Comparator threshold after eight equal against eight opposite decisions (mV) | at most 0.23 | 0.058 | 0.038 | 0.114 | transistors |
 | Largest voltage across an sg13_hv device, above VDDH (V) | at most 0.1 | 0.185 | 0.210 | 0.218 | extracted cells |
@@ -70,37 +70,45 @@ revision: both now compare continuous codes, code plus residue over the
 LSB step. On the same circuits at typical the SNDR read 60.93 dB against
 61.47 dB from integer codes, and the agreement 0.01 LSB against 0 (datasheet,
 section 4.2). The offset rows keep the code less 511.5, which carries the
-comparator's offset. The power rose from 98.5 uW to 112.7 uW, 14.3 uW of it
+comparator's offset. The power rose from 98.5 uW to 112.5 uW, 14 uW of it
 on VDDH, since ls_hv and the VDDH inverters of phase_drive took the rated
-gate lengths. At fast_hot the DC set read 255 for the centre of code 256 in
-range B, whose continuous code is 256.00: a decision went the wrong way by
-about half an LSB with resistive rails (design notes, section 1.16).
+gate lengths. The converter runs now integrate with gear at reltol 1e-3
+where they used the trapezoidal rule at 1e-3, which had read 255 for the
+centre of code 256 at fast_hot, a decision of the integration rule and not
+of the circuit (design notes, sections 1.16 and 1.17); the DC set now reads
+every code right at every corner.
 
 The whole-converter deck as simulated holds 865 MOS devices, with the
 drawn cells' parallel fingers merged, and the decoupling block adds four
-sg13_hv capacitors. Each converter bench prints its CPU per simulated
-microsecond, which the following table gives for the same run, where more
-runs than cores were started at once. A run that stopped with "timestep too
-small" at the comparator's decision was rerun with gear, whose time is
+sg13_hv capacitors. In the runs without mismatch each group of the DAC's
+unit capacitors is simulated as one kit instance of m units, which is the
+same circuit; the offset samples simulate every unit (design notes, section
+3.5). Each converter bench prints its CPU per simulated microsecond, which
+the following table gives for the same run, where more runs than cores
+were started at once. A run that stopped with "timestep too small" at the
+comparator's decision was rerun with gear at reltol 5e-4, whose time is
 counted in the rate.
 
 | Bench | Simulated per corner (us) | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| `sine`, four runs and the synthesised-logic run | 18.8 | 127.9 (one rerun), logic run 688 s | | |
-| `dc_set` | 12.1 | 88.4 | 83.5 | 146.9 (one rerun) |
-| `gain` | 5.4 | 82.5 | 87.3 | 157.5 (one rerun) |
-| `wakeup` | 4.25 | 71.0 | 76.9 | 72.9 |
-| `powerdown` | 6.1 | 38.0 | 104.1 (one rerun) | 38.4 |
-| `offset`, 20 samples | 2.68 | 56.2 to 80.7, no rerun | | |
+| `sine`, four runs and the synthesised-logic run | 18.8 | 72.3, logic run 484 s | | |
+| `dc_set` | 12.1 | 71.0 | 94.6 (one rerun) | 70.6 |
+| `gain` | 4.68 | 71.6 | 73.6 | 71.7 |
+| `wakeup` | 4.25 | 59.3 | 60.9 | 58.9 |
+| `powerdown` | 6.1 | 30.1 | 44.2 (one rerun) | 29.8 |
+| `offset`, 20 samples | 2.68 | 64.3 to 78.7, no rerun | | |
 
-The converter runs took about 14500 CPU s, and CI as a whole 16899 CPU s
-and 40 minutes, against its aim of 11000 CPU s and 30 minutes. The rates
-are about 1.5 times those of the run before, from the supply resistance,
-the decoupling, the reruns and the load of the run itself, and the package
-inductance was left out of CI for the same reason (design notes, sections
-1.12, 1.15 and 1.16). The drawn cells pass the kit's DRC and LVS in
-`signoff/sar_adc_drawn.toml`, with one row on each cell alone at every
-corner. The project's own measurement of LU.b and the wide-metal spacing
+The converter runs took 10925 CPU s and CI as a whole 12514 CPU s and 28
+minutes, against its aim of 11000 CPU s and 30 minutes, where the run
+before had taken 16899 CPU s and 40 minutes. The lumped DAC, gear from the
+start in place of the trapezoidal rule and its reruns, a cheaper rerun and
+the gain bench in one run a corner made that difference (design notes,
+sections 1.17, 3.4 and 3.5). CI is still 14 % over its CPU aim; eight runs
+at once take about 1.4 times the CPU of one alone on this machine, and the
+package inductance stays out of CI (design notes, sections 1.12 and 1.15).
+
+The drawn cells pass the kit's DRC and LVS in `signoff/sar_adc_drawn.toml`,
+with one row on each cell alone at every corner. The project's own measurement of LU.b and the wide-metal spacing
 rules passes on every drawn cell. The row `hv_stress` stands open in
 `signoff/pending` after three recorded attempts, the switch delay at the
 crossing of ss devices and 85 C is open there too, and the stretch rows are
