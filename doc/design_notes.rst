@@ -1474,6 +1474,25 @@ budget.
        wake-up, instead of two runs of two
      - 4.68 us a corner instead of 5.36 us
      - yes
+   * - ngspice's voltage-based truncation (newtrunc) with gear at 1e-3
+     - the gain bench at typical read the same continuous codes at 59.1 s
+       per simulated us against 56.2 s
+     - no
+   * - The bridge edges into the boundary cells at 200 ps instead of 50 ps
+     - the gain bench at typical read the same continuous codes at 62.5 s
+       per simulated us against 59.9 s in a run beside it
+     - no
+
+Clean-clone CI of commit e915c0d, with the kept attempts, exited 0 after
+1673 s and 12514 CPU s, the converter runs 10925 CPU s (offset 3811, DC set
+2858, sine 1845 with the synthesised-logic run's 484, gain 1014, wake-up
+761, power-down 636). The DC-set run at slow_cold and the power-down run
+that stopped before stopped at the same instants with gear at 1e-3, and
+their reruns with gear at 5e-4 went through. CI is within its 30 minutes and
+14 % over its 11000 CPU s. The 20 offset samples are the largest share; they
+simulate every DAC unit, because each unit takes its own mismatch draw,
+and about a quarter of each sample is the wake-up that every run starts
+with.
 
 Eight copies of the same 0.5 us converter deck run at once took 24.1 s of
 CPU each, sixteen at once 23.5 s, and one alone 17.5 s. The CPU that CI
