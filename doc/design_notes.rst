@@ -510,7 +510,7 @@ bounce rows of the DC set read the resistive bounce in CI, a tenth of
 that with the inductance.
 
 1.16 Stops at the comparator's decision with resistive rails
------------------------------------------------------------
+------------------------------------------------------------
 
 In the clean-clone CI run of commit 48f78dd, whose harness has the
 package's resistance without its inductance, three converter runs stopped
