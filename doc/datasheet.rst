@@ -864,5 +864,9 @@ rated lengths and a held latch (design notes, section 2.16). It stands in
 ``signoff/pending`` as ``crossing_switch_delay_slow_hot``.
 
 The stretch rows are missed: the wake-up takes 1.598 us against 1 us, and
-the model SNDR falls below 59 dB in range A at typical (58.96 dB) and in
-both ranges at fast_hot (58.82 and 58.72 dB).
+the model SNDR falls below 59 dB in both ranges at typical (58.95 dB) and
+at fast_hot (58.91 and 58.81 dB), in the run of section 4.2.
+
+The project's CI, whose simulations are not a property of the macro, took
+12514 CPU s against its aim of 11000 CPU s; that stands in
+``signoff/pending`` as ``ci_cpu_budget``.
