@@ -10,8 +10,9 @@
 * and top-level route. The sources stand for the board and stay on node 0,
 * so i(vvdda) and its siblings are the currents into the macro's pins.
 * The bench sets the inductance. The benches of CI keep the resistance and
-* drop the 2.5 nH, which takes each run 1.6 to 1.8 times the CPU time and
-* stops the DC set at slow_cold; make package runs the DC set with it.
+* drop the 2.5 nH, which took each run 1.6 to 1.8 times the CPU time and
+* stopped the DC set at slow_cold under the trapezoidal rule; make package
+* runs the DC set with it.
 .param pkg_l = $PACKAGE_L
 .param pkg_r = 0.65
 vvdda     vdda_s 0 {vdd}

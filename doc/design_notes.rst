@@ -614,9 +614,11 @@ the four sine runs at typical, one at 4.3 us of 4.7), and each lost the
 CPU it had spent before its stop. The five runs with gear at reltol 1e-3
 first did not stop. The converter runs therefore use gear at reltol 1e-3
 from the start, at 1.2 to 1.5 times the CPU of an undisturbed trapezoidal
-run, which reads the half-LSB decisions right, removes the lost attempts
-and keeps the longest run to its own length. A run that stops is rerun
-with gear at reltol 5e-4, and if that stops too at 1e-4 (3.4).
+run, which reads the half-LSB decisions right and loses fewer attempts: in
+the clean-clone CI runs of commit ae818b4 (49 runs) and commit e915c0d (46
+runs) two runs stopped each time, both at slow_cold and at the same
+instants (3.4). A run that stops is rerun with gear at reltol 5e-4, and if
+that stops too at 1e-4 (3.4).
 
 2. Analog blocks
 ================
@@ -1527,7 +1529,9 @@ of such a run with the DAC's unit lines grouped by their nodes and size
 selects a mismatch section of the kit's capacitor corners or names none.
 The drawn cells and every other line of the netlist are as extracted.
 
-On the first gain run at fast_hot the lumped DAC gave the same top plates
+These runs integrated with the trapezoidal rule first, as the converter
+runs did then (1.17). On the first gain run at fast_hot the lumped DAC gave
+the same top plates
 as the units within 2.5 uV up to 1.45 us (0.001 LSB), and the run reached
 its stop at 1.41689 us, the same instant, in 52 s of CPU where it had taken
 74 s. The whole gain bench at typical read the same codes, every continuous

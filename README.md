@@ -68,19 +68,21 @@ its parameters from block simulations at the same corner.
 The 16-sample SNDR and the model agreement changed meaning in this
 revision: both now compare continuous codes, code plus residue over the
 LSB step. On the same circuits at typical the SNDR read 60.93 dB against
-61.47 dB from integer codes, and the agreement 0.01 LSB against 0 (datasheet,
-section 4.2). The offset rows keep the code less 511.5, which carries the
-comparator's offset. The power rose from 98.5 uW to 112.5 uW, 14 uW of it
-on VDDH, since ls_hv and the VDDH inverters of phase_drive took the rated
-gate lengths. The converter runs now integrate with gear at reltol 1e-3
-where they used the trapezoidal rule at 1e-3, which had read 255 for the
-centre of code 256 at fast_hot, a decision of the integration rule and not
-of the circuit (design notes, sections 1.16 and 1.17); the DC set now reads
-every code right at every corner.
+61.47 dB from integer codes, and the agreement 0.01 LSB against 0
+(datasheet, section 4.2). The offset rows keep the code less 511.5, which
+carries the comparator's offset. The power rose from 98.5 uW (the CI run
+of commit ab8022e) to 112.5 uW, 14 uW of it on VDDH, since ls_hv and the
+VDDH inverters of phase_drive took the rated gate lengths. The converter
+runs now integrate with gear at reltol 1e-3 where they used the
+trapezoidal rule at 1e-3, which had read 255 for the centre of code 256 at
+fast_hot, a decision of the integration rule and not of the circuit
+(design notes, sections 1.16 and 1.17); the DC set now reads every code
+right at every corner.
 
-The whole-converter deck as simulated holds 865 MOS devices, with the
+The whole-converter deck as simulated holds 866 MOS devices, with the
 drawn cells' parallel fingers merged, and the decoupling block adds four
-sg13_hv capacitors. In the runs without mismatch each group of the DAC's
+sg13_hv capacitors: 870 PSP instances in ngspice's expanded listing of the
+gain deck of the CI run above. In the runs without mismatch each group of the DAC's
 unit capacitors is simulated as one kit instance of m units, which is the
 same circuit; the offset samples simulate every unit (design notes, section
 3.5). Each converter bench prints its CPU per simulated microsecond, which
