@@ -868,5 +868,5 @@ the model SNDR falls below 59 dB in both ranges at typical (58.95 dB) and
 at fast_hot (58.91 and 58.81 dB), in the run of section 4.2.
 
 The project's CI, whose simulations are not a property of the macro, took
-12514 CPU s against its aim of 11000 CPU s; that stands in
+12514 to 13863 CPU s against its aim of 11000 CPU s; that stands in
 ``signoff/pending`` as ``ci_cpu_budget``.

@@ -1491,7 +1491,11 @@ Clean-clone CI of commit e915c0d, with the kept attempts, exited 0 after
 761, power-down 636). The DC-set run at slow_cold and the power-down run
 that stopped before stopped at the same instants with gear at 1e-3, and
 their reruns with gear at 5e-4 went through. CI is within its 30 minutes and
-14 % over its 11000 CPU s. The 20 offset samples are the largest share; they
+14 % over its 11000 CPU s. The same circuits took 12557 CPU s and 1674 s on
+commit b02fac2, and 13863 CPU s and 1860 s on commit 3cdb902, which changed
+only comments and documents: every converter bench took 10 to 14 % more
+CPU in that run, with the same two reruns, so the machine alone moves CI by
+that much and its wall time past the 30 minutes. The 20 offset samples are the largest share; they
 simulate every DAC unit, because each unit takes its own mismatch draw,
 and about a quarter of each sample is the wake-up that every run starts
 with.

@@ -105,7 +105,9 @@ minutes, against its aim of 11000 CPU s and 30 minutes, where the run
 before had taken 16899 CPU s and 40 minutes. The lumped DAC, gear from the
 start in place of the trapezoidal rule and its reruns, a cheaper rerun and
 the gain bench in one run a corner made that difference (design notes,
-sections 1.17, 3.4 and 3.5). CI is still 14 % over its CPU aim; eight runs
+sections 1.17, 3.4 and 3.5). CI is still 14 % over its CPU aim, and a
+later run of the same circuits took 13863 CPU s and 31 minutes, 10 to 14 %
+more in every converter bench on the same machine; eight runs
 at once take about 1.4 times the CPU of one alone on this machine, and the
 package inductance stays out of CI (design notes, sections 1.12 and 1.15).
 
